@@ -19,8 +19,10 @@ XSWN inn outn track vdd 0 sar_bootstrap_switch
 * arrays with every bottom plate at VREF, and the comparator inputs
 XCDACP outp lsbp vref vref vref vref vref vref vref vref vref track vref vdd 0 sar_cdac
 XCDACN outn lsbn vref vref vref vref vref vref vref vref vref track vref vdd 0 sar_cdac
-XCOMPP outp 0 cap_cmim w=2.8u l=2.8u
-XCOMPN outn 0 cap_cmim w=2.8u l=2.8u
+
+* comparator in reset, as while tracking
+VCLKC clkc 0 0
+XCOMP outp outn clkc compp compn vdd 0 sar_comparator
 
 * settling switch
 * A square wave between 0 and 0.9 V changes level in every hold period, so each
@@ -29,15 +31,18 @@ VSRCS srcs 0 PULSE(0 0.9 150n 1n 1n 98n 200n)
 RSRCS srcs ins 100
 XSWS ins outs track vdd 0 sar_bootstrap_switch
 XCDACS outs lsbs vref vref vref vref vref vref vref vref vref track vref vdd 0 sar_cdac
-XCOMPS outs 0 cap_cmim w=2.8u l=2.8u
+VREFS refs_source 0 0.45
+RREFS refs_source refs 100
+XCOMPS outs refs clkc comps compsn vdd 0 sar_comparator
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save vdd track outp outn outs srcs
-save xswp.gate xswp.boost xswp.bottom xswp.pgate xswp.discharge inp
-save xswn.gate xswn.boost xswn.bottom xswn.pgate xswn.discharge inn
+save xswp.gate xswp.boost xswp.bottom xswp.pgate xswp.discharge xswp.trackb inp
+save xswn.gate xswn.boost xswn.bottom xswn.pgate xswn.discharge xswn.trackb inn
+save xsws.gate xsws.boost xsws.bottom xsws.pgate xsws.discharge xsws.trackb ins
 
 * power up from empty boost capacitors
 * The operating point is skipped (uic), so every node starts at 0 V and the boost
@@ -59,15 +64,73 @@ if abs(track_error_down_v) > abs(track_error_up_v)
 end
 echo "track_error_mv = $&track_error_mv"
 
-* largest voltage across any device pair of both switches
-let stress_v = 0
-foreach pair v(xswp.boost)-v(xswp.pgate) v(xswp.boost)-v(xswp.gate) v(xswp.boost)-v(vdd) v(xswp.gate)-v(xswp.bottom) v(xswp.gate)-v(xswp.pgate) v(xswp.gate)-v(xswp.discharge) v(xswp.gate)-v(inp) v(xswp.gate)-v(outp) v(xswn.boost)-v(xswn.pgate) v(xswn.boost)-v(xswn.gate) v(xswn.boost)-v(vdd) v(xswn.gate)-v(xswn.bottom) v(xswn.gate)-v(xswn.pgate) v(xswn.gate)-v(xswn.discharge) v(xswn.gate)-v(inn) v(xswn.gate)-v(outn)
-  let peak = vecmax(abs($pair))
-  if peak > stress_v
-    let stress_v = peak
-  end
+* terminal voltages of every switch device
+* One line per device and switch, worst gate-source, gate-drain and
+* drain-source voltage over the run, for the post script.
+foreach side p n s
+  let vin = v(in{$side})
+  let vout = v(out{$side})
+  let gate = v(xsw{$side}.gate)
+  let boost = v(xsw{$side}.boost)
+  let bottom = v(xsw{$side}.bottom)
+  let pgate = v(xsw{$side}.pgate)
+  let discharge = v(xsw{$side}.discharge)
+  let trackb = v(xsw{$side}.trackb)
+  let supply = v(vdd)
+  let trk = v(track)
+  let gs = vecmax(abs(trk - supply))
+  let gd = vecmax(abs(trk - trackb))
+  let ds = vecmax(abs(trackb - supply))
+  echo "device_stress $side xminvp $&gs $&gd $&ds"
+  let gs = vecmax(abs(trk))
+  let gd = vecmax(abs(trk - trackb))
+  let ds = vecmax(abs(trackb))
+  echo "device_stress $side xminvn $&gs $&gd $&ds"
+  let gs = vecmax(abs(gate - vout))
+  let gd = vecmax(abs(gate - vin))
+  let ds = vecmax(abs(vin - vout))
+  echo "device_stress $side xmsample $&gs $&gd $&ds"
+  let gs = vecmax(abs(gate - supply))
+  let gd = vecmax(abs(gate - boost))
+  let ds = vecmax(abs(boost - supply))
+  echo "device_stress $side xmcharge $&gs $&gd $&ds"
+  let gs = vecmax(abs(trackb))
+  let gd = vecmax(abs(trackb - bottom))
+  let ds = vecmax(abs(bottom))
+  echo "device_stress $side xmreset $&gs $&gd $&ds"
+  let gs = vecmax(abs(gate - vin))
+  let gd = vecmax(abs(gate - bottom))
+  let ds = vecmax(abs(bottom - vin))
+  echo "device_stress $side xminput $&gs $&gd $&ds"
+  let gs = vecmax(abs(trk - bottom))
+  let gd = vecmax(abs(trk - vin))
+  let ds = vecmax(abs(vin - bottom))
+  echo "device_stress $side xminstart $&gs $&gd $&ds"
+  let gs = vecmax(abs(pgate - boost))
+  let gd = vecmax(abs(pgate - gate))
+  let ds = vecmax(abs(gate - boost))
+  echo "device_stress $side xmtop $&gs $&gd $&ds"
+  let gs = vecmax(abs(trk - supply))
+  let gd = vecmax(abs(trk - pgate))
+  let ds = vecmax(abs(pgate - supply))
+  echo "device_stress $side xmpoff $&gs $&gd $&ds"
+  let gs = vecmax(abs(trk - bottom))
+  let gd = vecmax(abs(trk - pgate))
+  let ds = vecmax(abs(pgate - bottom))
+  echo "device_stress $side xmpon $&gs $&gd $&ds"
+  let gs = vecmax(abs(gate - bottom))
+  let gd = vecmax(abs(gate - pgate))
+  let ds = vecmax(abs(pgate - bottom))
+  echo "device_stress $side xmphold $&gs $&gd $&ds"
+  let gs = vecmax(abs(supply - discharge))
+  let gd = vecmax(abs(supply - gate))
+  let ds = vecmax(abs(gate - discharge))
+  echo "device_stress $side xmcascode $&gs $&gd $&ds"
+  let gs = vecmax(abs(trackb))
+  let gd = vecmax(abs(trackb - discharge))
+  let ds = vecmax(abs(discharge))
+  echo "device_stress $side xmdown $&gs $&gd $&ds"
 end
-echo "stress_v = $&stress_v"
 
 * boosted gate over the input at the end of a track, both polarities
 let boost_p = v(xswp.gate) - v(inp)

@@ -2,11 +2,19 @@
 # Sampler SFDR from held samples
 
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 RECORD_NAME = "sampler_sfdr.txt"
+LOG_NAME = "run.log"
+SWITCH = Path(__file__).resolve().parent.parent / "spice" / "sar_bootstrap_switch.spice"
+
+# Gate voltage bound of the thin-oxide MOS, SG13G2 process specification,
+# sections 2.1 and 2.2
+OXIDE_LIMIT = 1.65
 COLUMNS = ("time", "v(track)", "v(outp)", "v(outn)")
 SAMPLES = 64
 HOLD_DELAY = 3e-9
@@ -96,6 +104,44 @@ def spectrum_figures(samples):
     }
 
 
+def switch_devices(path=SWITCH):
+    """Names of the MOS in the switch schematic, lower case."""
+    names = re.findall(r"^(XM\w+)\s", Path(path).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not names:
+        raise ValueError(f"{path}: no MOS instances")
+    return [name.lower() for name in names]
+
+
+def device_stress(text, devices):
+    """Worst gate-source, gate-drain and drain-source voltage of each device over every switch."""
+    worst = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "device_stress":
+            continue
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            values = [float(field) for field in fields[3:]]
+            if not np.all(np.isfinite(values)):
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"unreadable stress line '{line.strip()}'") from None
+        previous = worst.get(fields[2].lower(), (0.0, 0.0, 0.0))
+        worst[fields[2].lower()] = tuple(max(old, new) for old, new in zip(previous, values))
+    missing = [device for device in devices if device not in worst]
+    if missing:
+        raise ValueError(f"no terminal voltages for {', '.join(missing)}")
+    return worst
+
+
+def stress_figures(worst):
+    """Largest gate and drain voltage over the devices, and the devices that carry them."""
+    gate_device = max(worst, key=lambda device: max(worst[device][:2]))
+    drain_device = max(worst, key=lambda device: worst[device][2])
+    return gate_device, max(worst[gate_device][:2]), drain_device, worst[drain_device][2]
+
+
 def main(arguments):
     if arguments:
         path = arguments[0]
@@ -113,6 +159,21 @@ def main(arguments):
 
     for name in ("sfdr_db", "hd2_dbc", "hd3_dbc", "amplitude_v", "fit_error_mv"):
         print(f"{name} = {figures[name]:.4f}")
+
+    # Terminal voltages of every switch device
+    log = os.path.join(os.path.dirname(path), LOG_NAME)
+    print(f"reading {log}", file=sys.stderr)
+    with open(log) as handle:
+        worst = device_stress(handle.read(), switch_devices())
+    for device, (gate_source, gate_drain, drain_source) in sorted(worst.items()):
+        flag = "  above the oxide limit" if max(gate_source, gate_drain, drain_source) > OXIDE_LIMIT else ""
+        print(f"{device:12s} vgs {gate_source:.3f} V  vgd {gate_drain:.3f} V  vds {drain_source:.3f} V{flag}",
+              file=sys.stderr)
+    gate_device, gate, drain_device, drain = stress_figures(worst)
+    print(f"largest gate voltage on {gate_device}, largest drain voltage on {drain_device}, "
+          f"oxide limit {OXIDE_LIMIT} V", file=sys.stderr)
+    print(f"stress_gate_v = {gate:.4f}")
+    print(f"stress_drain_v = {drain:.4f}")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,12 @@ XMPOFF PGATE TRACK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XMPON PGATE TRACK BOTTOM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPHOLD PGATE GATE BOTTOM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* early input connection
+* Pulls BOTTOM toward VIN as soon as TRACK rises. Without it BOTTOM floated
+* while MTOP lifted GATE and fell to -0.39 V at ff_hot, which put 1.71 V across
+* MPON and MPOFF, above the 1.65 V thin-oxide limit.
+XMINSTART BOTTOM TRACK VIN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * gate discharge
 * The cascode at VDD keeps the drain-source voltage of both devices under the
 * oxide limit when the gate sits at VIN + VDD. Wide for a fast, input-independent turn-off.

@@ -119,13 +119,70 @@ def test_swapped_outputs_flip_the_samples(tmp_path):
     assert np.allclose(held, -samples, atol=1e-9)
 
 
+def stress_log(devices, first=(1.2, 1.1, 0.9), second=(1.0, 1.3, 0.8)):
+    """Deck output with two switches' terminal voltages for every device."""
+    lines = ["Circuit: sampler_sfdr"]
+    for side, values in (("p", first), ("n", second)):
+        lines += [f"device_stress {side} {device} {values[0]} {values[1]} {values[2]}" for device in devices]
+    return "\n".join(lines) + "\n"
+
+
 def test_script_prints_sfdr(tmp_path):
-    print("whole script on a synthetic record")
+    print("whole script on a synthetic record and deck log")
     write_record(tmp_path / post.RECORD_NAME, tone({3: -70.0}))
+    (tmp_path / post.LOG_NAME).write_text(stress_log(post.switch_devices()))
     result = run_script(directory=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
+    assert figures["stress_gate_v"] == pytest.approx(1.3)
+    assert figures["stress_drain_v"] == pytest.approx(0.9)
+
+
+def test_stress_worst_in_both_orders():
+    print("worst terminal voltage per device whichever switch carries it")
+    devices = ["xmsample", "xmtop"]
+    for first, second in (((1.2, 1.1, 0.9), (1.0, 1.7, 0.8)), ((1.0, 1.7, 0.8), (1.2, 1.1, 0.9))):
+        worst = post.device_stress(stress_log(devices, first, second), devices)
+        assert worst["xmsample"] == pytest.approx((1.2, 1.7, 0.9))
+        assert post.stress_figures(worst)[1] == pytest.approx(1.7)
+
+
+def test_stress_names_the_device():
+    print("the device with the largest gate voltage is named")
+    text = ("device_stress p xmsample 1.2 1.1 0.5\n"
+            "device_stress p xmpon 1.7 0.2 0.3\n"
+            "device_stress p xmcascode 0.4 0.3 1.5\n")
+    worst = post.device_stress(text, ["xmsample", "xmpon", "xmcascode"])
+    assert post.stress_figures(worst) == ("xmpon", pytest.approx(1.7), "xmcascode", pytest.approx(1.5))
+
+
+def test_stress_of_a_missing_device_fails():
+    print("a switch device without terminal voltages must fail")
+    with pytest.raises(ValueError, match="xmtop"):
+        post.device_stress(stress_log(["xmsample"]), ["xmsample", "xmtop"])
+
+
+def test_garbled_stress_line_fails():
+    print("a stress line that cannot be read must fail")
+    with pytest.raises(ValueError, match="unreadable"):
+        post.device_stress("device_stress p xmsample 1.2 nan?\n", ["xmsample"])
+    with pytest.raises(ValueError, match="unreadable"):
+        post.device_stress("device_stress p xmsample 1.2 nan 0.3\n", ["xmsample"])
+
+
+def test_switch_schematic_lists_its_devices():
+    print("device names read from the switch schematic")
+    devices = post.switch_devices()
+    assert "xmsample" in devices and "xmcharge" in devices
+    assert len(devices) == len(set(devices))
+
+
+def test_missing_log_fails(tmp_path):
+    print("record without the deck's log")
+    write_record(tmp_path / post.RECORD_NAME, tone({3: -70.0}))
+    result = run_script(directory=tmp_path)
+    assert result.returncode != 0
 
 
 def test_missing_record_fails(tmp_path):
