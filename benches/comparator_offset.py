@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Comparator offset over input common mode"""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from dc_levels_post import read_waveforms  # noqa: E402
+from converter_run import run_ngspice  # noqa: E402
 
 # Common modes in volts, the locked range first, then the design figures
 LOCKED_CMS = (0.5, 0.35, 0.25, 0.15, 0.05)
@@ -165,12 +165,16 @@ def sample_times(count):
 
 def decisions(waves, count):
     """Decision of each cycle from OUTP and OUTN late in its evaluation phase."""
+    return decisions_at(waves, sample_times(count))
+
+
+def decisions_at(waves, times):
+    """Decision at each instant, True where OUTP is high and OUTN low."""
     for name in ("time", "outp", "outn", "vdd"):
         if name not in waves:
             raise ValueError(f"no vector {name} in the waveforms")
-    times = sample_times(count)
     if waves["time"][-1] < times[-1]:
-        raise ValueError(f"waveforms end at {waves['time'][-1] * 1e9:.2f} ns, before cycle {count}")
+        raise ValueError(f"waveforms end at {waves['time'][-1] * 1e9:.2f} ns, before cycle {len(times)}")
     difference = np.interp(times, waves["time"], waves["outp"] - waves["outn"])
     supply = float(np.median(waves["vdd"]))
     unresolved = np.nonzero(np.abs(difference) < supply / 2)[0]
@@ -180,13 +184,9 @@ def decisions(waves, count):
 
 
 def simulate(name, header, netlist, cycles, folder):
-    text = deck(name, header, netlist, cycles)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exit code {result.returncode}, see {log}")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck(name, header, netlist, cycles))
+    run_ngspice(deck_path, name)
     return decisions(read_waveforms(folder / f"{name}.txt"), len(cycles))
 
 

@@ -51,12 +51,12 @@ def signoff_inputs(bench):
 
 def run_ngspice(deck_path, label):
     """Run a deck in its own folder, and stop on any ngspice error."""
-    folder = deck_path.parent
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+    log_path = deck_path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, {label}")
-    for line in (folder / "ngspice.log").read_text().splitlines():
+        raise RuntimeError(f"ngspice exited with {result.returncode}, {label}, see {log_path}")
+    for line in log_path.read_text().splitlines():
         if line.lower().startswith("error") or "timestep too small" in line:
             raise RuntimeError(f"ngspice, {label}: {line.strip()}")
