@@ -21,24 +21,45 @@ XMT TAIL CLKB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * About 100 squares at minimum length, so that gm/I stays between 17 and 21
 * per volt from -0.05 to 0.5 V at tt and the pair still conducts at 0.5 V,
 * 1.08 V and -40 C. Minimum length also keeps the load on the top plates low.
-XMIP DP INP TAIL VDD sg13_lv_pmos w=13u l=0.13u as=4.42p ad=4.42p ps=26.68u pd=26.68u $ near weak inversion at every common mode
-XMIN DN INN TAIL VDD sg13_lv_pmos w=13u l=0.13u as=4.42p ad=4.42p ps=26.68u pd=26.68u $ matched to XMIP
+* Each side is eight 1.625 um fingers, one instance per drawn finger, because
+* the kit draws its 2 nm length mismatch per instance. As one 13 um device a
+* side that mismatch alone gave 5.9 mV sigma of offset at ff_hot.
+XMIP1 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP2 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP3 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP4 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP5 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP6 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP7 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIP8 DP INP TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN1 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN2 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN3 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN4 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN5 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN6 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN7 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
+XMIN8 DN INN TAIL VDD sg13_lv_pmos w=1.625u l=0.13u as=0.309p ad=0.309p ps=2.005u pd=2.005u
 
 * integration node reset
 XMRP DP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties DP well within the reset phase, little added load
 XMRN DN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMRP
 
 * latch inputs
-* Longer than minimum for matching, because their offset reaches the input
-* divided only by the preamp gain.
-XMLIP SP DP VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.4 um2 for matching
-XMLIN SN DN VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMLIP
+* Their offset reaches the input divided by the preamp gain, which is lower
+* at low common mode and sets most of the offset change. Wide and 0.2 um long
+* kept that gain within 13 % from 0.5 to 0.05 V at ff_hot, against 20 % at
+* 3 um / 0.3 um of nearly the same area.
+XMLIP SP DP VSS VSS sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.8 um2 for matching
+XMLIN SN DN VSS VSS sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMLIP
 
 * cross-coupled latch
-XMLNP LP LN SP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length for fast regeneration
-XMLNN LN LP SN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMLNP
-XMLPP LP LN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restores the high side to VDD
-XMLPN LN LP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMLPP
+* 0.3 um long, because at 0.13 um the kit's length mismatch alone moves a
+* threshold by about 1.5 mV. The NMOS stay narrow to keep LP and LN light.
+XMLNP LP LN SP VSS sg13_lv_nmos w=0.75u l=0.3u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ light latch nodes for fast regeneration
+XMLNN LN LP SN VSS sg13_lv_nmos w=0.75u l=0.3u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as XMLNP
+XMLPP LP LN VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restores the high side to VDD
+XMLPN LN LP VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMLPP
 
 * latch reset
 XMSP LP CLKI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, to keep the latch nodes light
