@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Converter cases"""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -37,6 +38,7 @@ class Case:
     common_mode: float = COMMON_MODE
     level: float = 0.0
     words: int = 8
+    samples: int = 0
 
 
 # Top DC level of the fast-mode deck, about 95 % of the measured half scale
@@ -46,6 +48,9 @@ NEAR_FULL_SCALE = 0.83714
 ALPHA_RANGE = (0.97, 1.0)
 
 LEVELS_EXPECTED = "code error at most 3 LSB after an endpoint fit"
+
+# Fixed-seed mismatch draws of the 16-level run at each of its corners
+MISMATCH_SAMPLES = 3
 RESET_EXPECTED = ("first word within 1 LSB of the settled words, which spread over at most 1 LSB "
                   "and lie within 3 LSB of the code for a 1.746 to 1.8 Vpp full scale")
 RESET_CHECKS = (("first_code_error_lsb", 1), ("settled_spread_lsb", 1), ("settled_code_offset_lsb", 3))
@@ -56,6 +61,11 @@ CASES = [
     Case("common_mode_048_tt", "tt", "levels", (("code_error_lsb", 3),), LEVELS_EXPECTED, common_mode=0.48),
     Case("reset_ss_hot", "ss_hot", "reset", RESET_CHECKS, RESET_EXPECTED, level=NEAR_FULL_SCALE, words=4),
     Case("reset_ff_hot", "ff_hot", "reset", RESET_CHECKS, RESET_EXPECTED, level=NEAR_FULL_SCALE, words=4),
+    Case("mismatch_tt", "tt", "levels", (("code_error_lsb", 3),), LEVELS_EXPECTED, samples=MISMATCH_SAMPLES),
+    Case("mismatch_ss_cold", "ss_cold", "levels", (("code_error_lsb", 3),), LEVELS_EXPECTED,
+         samples=MISMATCH_SAMPLES),
+    Case("mismatch_ff_hot", "ff_hot", "levels", (("code_error_lsb", 3),), LEVELS_EXPECTED,
+         samples=MISMATCH_SAMPLES),
 ]
 
 
@@ -262,7 +272,24 @@ def run_case(case):
     lines.insert(0, f"words = {len(codes)}")
     print("\n".join(lines))
     CASE_FOLDER.mkdir(parents=True, exist_ok=True)
-    (CASE_FOLDER / f"{case.name}.figures").write_text("\n".join(lines) + "\n")
+    record_path(case, os.environ.get("SIGNOFF_SEED")).write_text("\n".join(lines) + "\n")
+
+
+def record_path(case, seed=None):
+    """Figures of one case, or of one mismatch sample of it."""
+    if case.samples:
+        if seed is None:
+            raise ValueError(f"{case.name}: a mismatch case needs SIGNOFF_SEED")
+        return CASE_FOLDER / f"{case.name}.seed_{seed}.figures"
+    return CASE_FOLDER / f"{case.name}.figures"
+
+
+def case_records(case):
+    """Figure files that a case's run left, one for each mismatch sample."""
+    if case.samples:
+        return sorted(CASE_FOLDER.glob(f"{case.name}.seed_*.figures"))
+    path = record_path(case)
+    return [path] if path.exists() else []
 
 
 # All cases through signoff sim
@@ -279,6 +306,13 @@ def case_config(folder, config=CONFIG):
         lines += ["[[bench]]", f'name = "{case.name}"',
                   f'command = "python3 benches/converter_cases.py --case {case.name}"',
                   f"cell = [{cell_list}]", ""]
+
+        # A row with samples is what makes signoff draw mismatch for the bench
+        if case.samples:
+            name, limit = case.checks[0]
+            lines += ["[[spec]]", f'name = "{case.name}"', f'figure = "{case.name}.{name}"', f"max = {limit}",
+                      f"samples = {case.samples}", f'corners = ["{case.corner}"]',
+                      'reason = "a converter case outside CI, at the corner that it names"', ""]
     path = folder / f"{CASE_CONFIG_NAME}.toml"
     path.write_text("\n".join(lines))
     return path
@@ -294,34 +328,41 @@ def run_all(selected):
     rows, broken = [], []
     for case in selected:
         command = ["signoff", "sim", str(config.relative_to(ROOT)), case.name, "--corner", case.corner]
+        if case.samples:
+            command += ["--samples", str(case.samples)]
         print(f"converter_cases: {case.name} at {case.corner}: {' '.join(command)}", flush=True)
-        record = CASE_FOLDER / f"{case.name}.figures"
-        record.unlink(missing_ok=True)
+        for record in case_records(case):
+            record.unlink()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         log = CASE_FOLDER / f"{case.name}.log"
         log.write_text(result.stdout + result.stderr)
         try:
-            if result.returncode != 0:
+            # A mismatch case's own row exits with 1 when missed, which its records then show
+            allowed = (0, 1) if case.samples else (0,)
+            if result.returncode not in allowed:
                 raise RuntimeError(f"signoff sim exited with {result.returncode}, see {log}")
-            if not record.exists():
-                raise RuntimeError(f"the run left no {record}, see {log}")
-            checks = judge(case, figures(record.read_text()))
+            records = case_records(case)
+            if len(records) != max(case.samples, 1):
+                raise RuntimeError(f"the run left {len(records)} figure files, see {log}")
+            results = [(record, judge(case, figures(record.read_text()))) for record in records]
         except (RuntimeError, ValueError) as error:
             print(f"converter_cases: {case.name} at {case.corner} could not run: {error}", flush=True)
             broken.append(case.name)
             continue
-        verdict = "pass" if all(passed for _, _, passed in checks) else "MISS"
-        found = ", ".join(f"{name} = {value:g}" for name, value, _ in checks)
-        rows.append((case, found, verdict))
-        print(f"converter_cases: {case.name} at {case.corner}: {found}, expected {case.expected}: {verdict}",
-              flush=True)
+        for record, checks in results:
+            where = case.corner + (f" {record.suffixes[0].lstrip('.').replace('_', ' ')}" if case.samples else "")
+            verdict = "pass" if all(passed for _, _, passed in checks) else "MISS"
+            found = ", ".join(f"{name} = {value:g}" for name, value, _ in checks)
+            rows.append((case, where, found, verdict))
+            print(f"converter_cases: {case.name} at {where}: {found}, expected {case.expected}: {verdict}",
+                  flush=True)
 
     # Summarise
     print("\n| case | corner | figures | expected | result |")
     print("|---|---|---|---|---|")
-    for case, found, verdict in rows:
-        print(f"| {case.name} | {case.corner} | {found} | {case.expected} | {verdict} |")
-    misses = [case.name for case, _, verdict in rows if verdict != "pass"]
+    for case, where, found, verdict in rows:
+        print(f"| {case.name} | {where} | {found} | {case.expected} | {verdict} |")
+    misses = [f"{case.name} at {where}" for case, where, _, verdict in rows if verdict != "pass"]
     print(f"\nconverter_cases: {len(rows) - len(misses)} passed, {len(misses)} missed"
           f"{' (' + ', '.join(misses) + ')' if misses else ''}, {len(broken)} could not run"
           f"{' (' + ', '.join(broken) + ')' if broken else ''}")

@@ -144,3 +144,23 @@ def test_case_config_lists_every_case_and_cell(tmp_path):
             cases.case_config(tmp_path, config=bare)
     finally:
         bare.unlink()
+
+
+def test_mismatch_cases_carry_a_sampled_row(tmp_path):
+    print("converter_cases: mismatch cases get a row with samples at their own corner")
+    text = cases.case_config(tmp_path).read_text()
+    mismatch = [case for case in cases.CASES if case.samples]
+    assert {case.corner for case in mismatch} == {"tt", "ss_cold", "ff_hot"}
+    for case in mismatch:
+        assert f'figure = "{case.name}.code_error_lsb"' in text
+        assert f'corners = ["{case.corner}"]' in text
+    assert text.count("samples = 3") == len(mismatch)
+
+
+def test_mismatch_records_are_kept_apart_by_seed():
+    print("converter_cases: one figure file per mismatch sample")
+    case = case_named("mismatch_ff_hot")
+    assert cases.record_path(case, "2") != cases.record_path(case, "3")
+    assert cases.record_path(case_named("midscale_tt")).name == "midscale_tt.figures"
+    with pytest.raises(ValueError):
+        cases.record_path(case)
