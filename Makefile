@@ -38,6 +38,31 @@ logic-cosim-smoke: $(COSIM_LIB)
 	cd $(COSIM_DIR) && ngspice -b logic_cosim_smoke.sp
 
 # ---------------------------------------------------------------------------
+# Layout
+
+MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_GDS     := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
+
+.PHONY: layout kit-rules
+
+# Magic exits 0 when a script stops on an error, so the old GDS is removed
+# first and a missing GDS fails the target.
+layout:
+	@mkdir -p build/layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+		cell=$$(basename $$script .tcl); \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) $$script < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -f build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
+		echo "layout: wrote build/layout/$$cell.gds"; \
+	done
+
+# Measure the kit's LU.b and wide-line spacing rules on the drawn cells
+kit-rules: layout
+	python3 layout/kit_rules.py $(LAYOUT_GDS)
+
+# ---------------------------------------------------------------------------
 # Converter runs
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -52,10 +77,25 @@ converter-cases: $(COSIM_LIB)
 	python3 benches/converter_cases.py
 
 # ---------------------------------------------------------------------------
+# Design runs outside CI
+
+.PHONY: offset-margin crossings
+
+# Comparator offset change over 30 mismatch samples at ff_hot, with the pair
+# and the latch alone, and the decision time at ss_cold
+offset-margin:
+	python3 benches/offset_margin.py --terms
+
+# Shortest bench of each block at the corner crossings
+crossings: $(COSIM_LIB)
+	python3 benches/crossings.py
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 
-test: $(COSIM_LIB)
+test: $(COSIM_LIB) layout
 	python3 -m pytest -q tests
+	python3 layout/kit_rules.py $(LAYOUT_GDS)
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
