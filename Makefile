@@ -44,7 +44,7 @@ MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_GDS     := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 
-.PHONY: layout kit-rules
+.PHONY: layout layout-plots kit-rules
 
 # Magic exits 0 when a script stops on an error, so the old GDS is removed
 # first and a missing GDS fails the target.
@@ -57,6 +57,10 @@ layout:
 		test -f build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 		echo "layout: wrote build/layout/$$cell.gds"; \
 	done
+
+# Redraw the committed pictures of the drawn cells
+layout-plots: layout
+	python3 layout/plot_cells.py $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
 
 # Measure the kit's LU.b and wide-line spacing rules on the drawn cells
 kit-rules: layout
@@ -96,6 +100,8 @@ crossings: $(COSIM_LIB)
 test: $(COSIM_LIB) layout
 	python3 -m pytest -q tests
 	python3 layout/kit_rules.py $(LAYOUT_GDS)
+	signoff extract signoff/sar_comparator.toml sar_comparator
+	python3 layout/net_balance.py
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
