@@ -101,6 +101,10 @@ def log_figures(text):
     return {match.group(1): match.group(2) for match in map(LOG_FIGURE.match, text.splitlines()) if match}
 
 
+# A missed row reads "missed on the schematic:" or, on an extracted netlist, "missed:"
+MISSED_ROW = re.compile(r"row \S+, missed[ :]")
+
+
 def row_lines(text):
     return [line.strip() for line in text.splitlines() if line.startswith("row ")]
 
@@ -113,7 +117,7 @@ def judge_run(returncode, text, bench, corner, sample_text=None):
     failed = [row for row in rows if "not measured" in row]
     if failed:
         return {}, rows, "a row was not measured"
-    if returncode == 1 and not any(", missed " in row for row in rows):
+    if returncode == 1 and not any(MISSED_ROW.match(row) for row in rows):
         return {}, rows, "signoff sim exited with 1 and no row was missed"
     figures = log_figures(sample_text) if sample_text is not None else summary_figures(text, bench, corner)
     if not figures:

@@ -97,7 +97,116 @@ listed in ``signoff/pending``.
        converter, so layout coupling onto the floating top plates and the
        extracted input wiring would never be simulated.
      - blocks rows
-     - Once drawn, the comparator and both switches enter ``sar_analog`` as
-       extracted netlists, and ``dc_levels_fast`` and ``dac_capacitance`` run
-       with them at every corner.
-     - *planned*, with the layouts.
+     - The comparator and the switch are drawn, and both enter
+       ``sar_analog`` as their C-only extractions through their ``layout``
+       keys in ``signoff/telemetry_sar.toml``.
+     - Every converter bench of ``signoff run signoff/telemetry_sar.toml``
+       (``dc_levels_fast``, ``dac_capacitance``, ``dac_transitions`` among
+       them) at every corner, on the extracted cells.
+   * - A plate-voltage step does not give the gain that sets the codes,
+       because a decision is taken where both plates stand at the same
+       voltage, so the threshold follows sampled charge. The reset-phase
+       full scale of ``dac_capacitance`` missed the 16-level fit by 0.86 %.
+     - blocks a row
+     - Full scale and offset come from a null measurement
+       (``dac_transitions``): the bottom plates are tied to the pattern of a
+       code, the input is sampled through the real switches, the comparator
+       is clocked once, and the input is searched for the flip of the last
+       decision at codes 30, 510 and 992 (-481, -1 and +481 LSB).
+     - ``dac_transitions`` against ``dc_levels_fast`` at every corner, with
+       the difference recorded in the table below.
+   * - A plain ABBA input pair with shared diffusion unbalances DP and DN,
+       and through the preamp's gm/I change a node imbalance becomes offset
+       change in every sample.
+     - blocks a row
+     - The pair is one row of two-finger units, each with its own inner
+       drain strip, ordered P N N P N P P N, so both drains have equal
+       diffusion and edge and every row end is a source. No dummies.
+     - ``layout/net_balance.py`` in ``make test`` prints the extracted
+       capacitance of INP/INN, DP/DN and LP/LN (each within 0.04 fF, limit
+       0.3 fF) and fails on a clock that couples unequally to a pair.
+   * - The drawn cells had no locked limits for their own configurations.
+     - blocks the drawn core
+     - ``sar_comparator.limits.toml`` and ``sar_bootstrap_switch.limits.toml``
+       are in the lock, and the project includes its copies.
+     - ``signoff run`` on ``signoff/sar_comparator.toml`` and
+       ``signoff/sar_bootstrap_switch.toml`` (DRC, LVS and the one row each).
+   * - The offset margin was judged on eight draws that extraction replaces.
+       Thirty samples of the first comparator at ff_hot had an rms offset
+       change of 0.84 mV and a worst of 2.14 mV.
+     - blocks a row
+     - The pair is drawn in the schematic as its sixteen finger instances,
+       the latch devices are 0.2 to 0.3 um long, and the latch geometry keeps
+       the preamp gain within 13 % over common mode. Four recorded attempts
+       reached 0.368 mV rms against the 0.35 mV target, and the extracted
+       comparator's sample 1 at ff_hot still misses the 1 mV limit
+       (1.20 mV), so the row is listed as open.
+     - ``make offset-margin`` (30 samples at ff_hot, with the pair and the
+       latch alone) and ``comparator_offset`` in CI, both recorded in the
+       note on the comparator offset margin.
+   * - A ramp-based offset in the model breaks the CI budget.
+     - breaks the CI time
+     - The model will use the staged search of ``comparator_offset``.
+     - *planned*, with the model.
+   * - ``sampler_sfdr`` loaded each switch with a 12 fF linear capacitor in
+       place of the comparator, whose PMOS gate capacitance changes with the
+       input.
+     - costs margin
+     - Each switch is loaded by the comparator itself, held in reset as while
+       tracking. The settling switch drives one input of a third comparator.
+     - ``sampler_sfdr`` at every corner (``signoff/sar_bootstrap_switch.toml``
+       on the extracted switch, ``signoff/telemetry_sar.toml`` in the
+       converter).
+   * - The switch put 1.70 V across MPON (gate to source) and 1.67 V across
+       MPOFF at ff_hot, above the 1.65 V gate voltage bound of the SG13G2
+       process specification (sections 2.1 and 2.2), because the boost
+       capacitor's bottom plate floated below ground while the gate rose.
+     - blocks use
+     - XMINSTART connects the bottom plate to the input as soon as TRACK
+       rises. The largest terminal voltage of any switch device is now
+       1.49 V on the extracted switch at ff_hot (gate to source of MSAMPLE).
+     - ``sampler_sfdr`` prints the worst gate-source, gate-drain and
+       drain-source voltage of every switch device and names the largest
+       (``stress_gate_v``, ``stress_drain_v``).
+
+Full scale from the null measurement
+------------------------------------
+
+The table compares the full scale that ``dac_transitions`` implies with the
+endpoint fit of ``dc_levels_fast`` at each sign-off corner. Both ran on the
+extracted comparator and switches with the schematic array, through
+``signoff sim signoff/telemetry_sar.toml dc_levels_fast`` and
+``signoff sim signoff/telemetry_sar.toml dac_transitions`` on the circuits of
+the commit that drew the comparator. The endpoint fit takes its gain from two
+codes, so it carries up to about 0.1 % of quantisation, and every difference
+lies inside the 0.2 % that the model's agreement needs. No cause was put into
+the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``dc_levels_fast`` fit
+     - ``dac_transitions``
+     - Difference
+     - Offset at the null
+   * - tt
+     - 1.7566 Vpp
+     - 1.7573 Vpp
+     - +0.04 %
+     - -0.69 mV
+   * - ss_cold
+     - 1.7584 Vpp
+     - 1.7599 Vpp
+     - +0.09 %
+     - -0.41 mV
+   * - ss_hot
+     - 1.7584 Vpp
+     - 1.7585 Vpp
+     - +0.01 %
+     - -0.45 mV
+   * - ff_hot
+     - 1.7512 Vpp
+     - 1.7522 Vpp
+     - +0.06 %
+     - -1.59 mV

@@ -45,6 +45,13 @@ def test_missed_row_still_ran():
     assert "missed" in rows[0]
 
 
+def test_missed_row_on_an_extracted_netlist_still_ran():
+    text = MISSED.replace("missed on the schematic:", "missed:")
+    figures, rows, problem = judge_run(1, text, "comparator_delay", "ss_1v08_m40")
+    assert problem == ""
+    assert figures == {"decision_time_ns": "3.6475"}
+
+
 def test_ngspice_error_could_not_run():
     figures, rows, problem = judge_run(1, NGSPICE_ERROR, "sampler_sfdr", "ff_1v08_85")
     assert problem

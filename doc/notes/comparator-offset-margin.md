@@ -28,8 +28,26 @@ A longer tail limits the pair's current at low common mode and flattens the gain
 
 With mismatch on one group of attempt 3 at a time, the rms change is 0.165 mV for the pair, 0.351 mV for the latch inputs and 0.164 mV for the cross-coupled NMOS.
 
+## The extracted comparator
+
+The extraction of the drawn comparator has its own device list, so the locked row's eight samples are eight new draws. At ff_hot the offset change of those eight samples is 0.07 to 1.20 mV, with an rms of 0.57 mV, and sample 1 misses the 1 mV limit. The offset search at ff_hot without mismatch, with a 5 mV source in series with the gate of one latch input, gives a gain ratio of 0.819 on the extraction against 0.868 on the schematic. The wiring adds about 4.6 fF to each latch node (LP, LN), and added latch-node capacitance makes the gain at low common mode fall further.
+
+Sample 1 was split into its parts by replacing the mismatch of every device outside a group with a dummy device that takes the same random draws, so that the group keeps exactly the draws of the whole sample. The latch inputs alone give 0.72 mV of change, the cross-coupled NMOS alone 0.51 mV and the input pair 0.07 mV. Every other group stays under 0.03 mV.
+
+| Attempt on the extraction | Offset change of sample 1 at ff_hot |
+|---|---|
+| drawn comparator | 1.202 mV |
+| latch PMOS 0.5 um wide | 1.178 mV |
+| cross-coupled NMOS 1.5 um / 0.3 um | 1.178 mV |
+| cross-coupled NMOS 1.5 um / 0.3 um and latch PMOS 0.5 um | 1.129 mV |
+| cross-coupled NMOS 2 um / 0.4 um | 1.215 mV |
+| cross-coupled NMOS 1.5 um / 0.3 um and tail 0.55 um long | 1.056 mV |
+| tail 0.6 um long | no figure, the decisions at 0.5 V overlapped by 0.2 mV (memory) |
+
+No change of the latch alone brings the sample under 1 mV, and a longer tail that would costs the decision-time margin at ss_cold (2.90 ns on the extraction with a 0.6 um tail, against the 3 ns limit) and brings back memory at 0.5 V. The drawn comparator is kept as it is, and the row is listed in `signoff/pending` with this figure.
+
 ## Result
 
-Attempt 3 is kept. Its rms change of 0.368 mV misses the 0.35 mV target by 5 %, and no sample of the 30 exceeds 0.79 mV against the specification's 1 mV limit. Attempt 4 gave the same spread for 0.15 ns more decision time. The miss is listed in `signoff/pending`. The remaining lever is the latch-input area, which costs decision time at ss_cold at about the rate that it saves offset change.
+Attempt 3 is kept. Its rms change of 0.368 mV misses the 0.35 mV target by 5 %, and no sample of the 30 exceeds 0.79 mV against the specification's 1 mV limit on the schematic. Attempt 4 gave the same spread for 0.15 ns more decision time. The miss is listed in `signoff/pending`. The remaining lever is the latch-input area, which costs decision time at ss_cold at about the rate that it saves offset change.
 
-Source: schematic. The whole-comparator figures come from `make offset-margin` (`benches/offset_margin.py`), the group figures from its `--terms` runs, and the gain ratios from an offset search at ff_hot without mismatch with a 5 mV source in series with the gate of XMLIP, a design deck that is not committed.
+Source: schematic, and extracted layout where the section says so. The whole-comparator figures come from `make offset-margin` (`benches/offset_margin.py`), the group figures from its `--terms` runs, and the gain ratios from an offset search at ff_hot without mismatch with a 5 mV source in series with the gate of XMLIP, a design deck that is not committed. The extracted figures come from `signoff sim signoff/telemetry_sar.toml comparator_offset --corner ff_hot`, and the attempts and the split of sample 1 from the same search on edited copies of the extracted netlist with that sample's seed, design runs that are not committed.
