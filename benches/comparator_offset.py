@@ -105,6 +105,20 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.4f}n {value:.9g}" for time, value in points)
 
 
+def decision_control(name):
+    """Control block that runs a decision deck and writes both outputs and VDD."""
+    return f""".control
+set num_threads=1
+save outp outn vdd
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt outp outn vdd
+.endc
+.end
+"""
+
+
 def deck(name, header, netlist, cycles):
     """Transient deck with one comparator decision per cycle."""
     cm_points = [(0.0, cycles[0][0])]
@@ -147,16 +161,7 @@ XLN outn 0 cap_cmim w=1.4u l=1.4u
 * at half the run time.
 .tran 25p {stop * 1e9:.3f}n
 
-.control
-set num_threads=1
-save outp outn vdd
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt outp outn vdd
-.endc
-.end
-"""
+{decision_control(name)}"""
 
 
 def sample_times(count):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from comparator_offset import bracket_from_record, decisions_at, first_probes, inner_probes, pwl  # noqa: E402
+from comparator_offset import (bracket_from_record, decision_control, decisions_at, first_probes,  # noqa: E402
+                               inner_probes, pwl)
 from converter_run import run_ngspice  # noqa: E402
 from dc_levels_post import read_waveforms  # noqa: E402
 
@@ -153,16 +154,7 @@ COUTN outn 0 2f
 
 .tran 20p {stop * 1e9:.3f}n
 
-.control
-set num_threads=1
-save outp outn vdd
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt outp outn vdd
-.endc
-.end
-"""
+{decision_control(name)}"""
 
 
 def simulate(name, header, netlist, probes, folder):
