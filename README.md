@@ -10,7 +10,7 @@ telemetry_sar is a 10-bit differential SAR ADC hard macro for IHP SG13G2. It con
                             +--> (the same for VINN)                              ^  CLK, RST_N, MODE
 ```
 
-The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv MOS, cap_cmim and rppd devices (`spice/`). The conversion logic is synthesisable SystemVerilog (`rtl/`), and it runs in the converter simulations through ngspice `d_cosim` with a Verilator model that `make` builds from the RTL.
+The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv MOS, cap_cmim and rppd devices (`spice/`). The comparator and the bootstrapped switch are also drawn, each by a short Magic Tcl script (`layout/`), and every converter simulation uses their C-only extractions. The array and the bottom-plate drivers stay schematics with estimated wire loads. The conversion logic is synthesisable SystemVerilog (`rtl/`), and it runs in the converter simulations through ngspice `d_cosim` with a Verilator model that `make` builds from the RTL.
 
 ## Pins
 
@@ -51,9 +51,22 @@ The logic power is OpenSTA's figure on a Yosys netlist of `sar_logic` mapped to 
 
 Every transistor figure comes from the schematic with the kit's device models, the estimated wire loads of `sar_analog` and junction areas on every MOS. No block is drawn yet, so no figure comes from an extracted layout. The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`.
 
+## Drawn cells
+
+| Cell | Size | Area | Matching | Sign-off |
+|---|---|---|---|---|
+| `sar_comparator` | 14.40 x 24.10 um | 347.0 um2 | input pair as sixteen 1.63 um fingers in one row of two-finger units (P N N P N P P N), each unit with its own inner drain strip, so DP and DN have equal diffusion and edge; latch, resets and buffers mirrored about the same axis; clocks on the axis or mirrored about it | `signoff/sar_comparator.toml` |
+| `sar_bootstrap_switch` | 26.46 x 17.00 um | 449.8 um2 | sampling device beside the VOUT pin; boost capacitor as one 14 x 14 um cap_cmim; the BOOST well of MCHARGE and MTOP apart from the VDD well | `signoff/sar_bootstrap_switch.toml` |
+
+`make layout` runs each script in Magic and writes `build/layout/CELL.gds`. No GDS is committed. Each cell's configuration (kind analog) includes the locked limits of its name and holds DRC in the kit's KLayout deck, LVS against the schematic and one row on the extracted cell. The switch's bench loads it with the schematic array and comparator, which are judged in `signoff/telemetry_sar.toml`. `layout/net_balance.py` prints the extracted capacitance of INP/INN, DP/DN and LP/LN, which must agree within 0.3 fF, and fails on a clock that couples unequally to a pair. `layout/kit_rules.py` measures two of the kit's rules on both cells with KLayout's Python module: the distance from every point of an N+ area outside an n-well to the nearest substrate tie (LU.b, at most 20 um) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `make test` runs both. `make layout-plots` redraws the pictures below from the GDS with `layout/plot_cells.py`.
+
+| `sar_comparator` | `sar_bootstrap_switch` |
+|---|---|
+| ![sar_comparator](doc/figures/sar_comparator.png) | ![sar_bootstrap_switch](doc/figures/sar_bootstrap_switch.png) |
+
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenSTA) and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is also needed. It judges every figure against the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the machine's EDA tools on PATH (ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenSTA, Magic), KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is also needed. It judges every figure against the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To convert the 16 fast-mode DC levels at typical and print their codes, run:
 
@@ -61,13 +74,19 @@ To convert the 16 fast-mode DC levels at typical and print their codes, run:
 make converter
 ```
 
-To run the tests (the pytest tests of the measurement scripts, then `signoff run` on each configuration in `signoff/`, and the pending list), run:
+To run the tests (the layouts, the pytest tests of the measurement scripts, the kit rules and net balance of the drawn cells, the pending list, then `signoff run` on each configuration in `signoff/`), run:
 
 ```
 make test
 ```
 
-`make converter-cases` runs the converter cases that stay outside CI (zero differential input, input common modes of 0.42 and 0.48 V, the first word after reset at the hot corners), and `doc/converter_cases.md` records their last results.
+These runs stay outside CI, and their last results are recorded:
+
+| Command | Runs | Record |
+|---|---|---|
+| `make converter-cases` | the converter at zero differential input, at input common modes of 0.42 and 0.48 V, the first word after reset at the hot corners, and the 16 levels with 3 fixed mismatch seeds at tt, ss_cold and ff_hot | `doc/converter_cases.md` |
+| `make crossings` | the shortest bench of each block at the corner crossings that the specification's ranges allow | `doc/crossings.md` |
+| `make offset-margin` | the comparator's offset change over 30 mismatch samples at ff_hot, with the pair and the latch alone, and its decision time at ss_cold | `doc/notes/comparator-offset-margin.md` |
 
 CI (`.ci/run`) installs its system and Python packages and runs `make test`. A whole CI run on a clean clone with an empty HOME took 10 minutes 21 seconds of wall time on 8 cores (56 minutes of CPU time) and ended SIGNOFF OPEN.
 
@@ -77,4 +96,5 @@ CI (`.ci/run`) installs its system and Python packages and runs `make test`. A w
 |---|---|
 | `doc/design_review.rst` | the plan's review findings, their fixes and the run that covers each |
 | `doc/converter_cases.md` | the converter cases outside CI |
+| `doc/crossings.md` | the blocks at the corner crossings |
 | `doc/notes/` | a short note on each design failure met, with its cause and fix |
