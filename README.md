@@ -27,29 +27,31 @@ The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv MOS, c
 
 ## Results
 
-The table gives each row of the specification at the typical corner and its worst over the four corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at 1.32 V and 85 C). Every figure comes from one whole `signoff run signoff/telemetry_sar.toml` on the commit that added `signoff/pending`, simulated on the schematic.
+The table gives each row of the specification at the typical corner and its worst over the four corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at 1.32 V and 85 C). Every figure comes from the one whole `signoff run signoff/telemetry_sar.toml` of the CI run on a clean clone of commit 541f01c. The comparator and both bootstrapped switches are their C-only extractions in every converter bench, and the array, its drivers and the top-level wiring are schematics with junction areas and the estimated wire loads of `sar_analog`. signoff labels a row "met on the schematic" while any block of its bench is undrawn, and the source column says which blocks were extracted.
 
 | Row | Typical | Worst over the corners | Limit | Source | Status |
 |---|---|---|---|---|---|
-| Fast mode, 16 DC levels, code error after endpoint fit | 0.464 LSB | 0.734 LSB (ss_cold) | at most 3 LSB | schematic | met |
-| Slow mode, 16 DC levels, code error after endpoint fit | 0.464 LSB | typical only | at most 3 LSB | schematic | met |
-| Sampled capacitance, one side | 812 fF | 736 fF (ff_hot) | at least 250 fF | schematic | met |
-| MSB-transition DNL, sigma of 30 mismatch samples | 0.157 LSB | typical only | at most 0.3 LSB | schematic | met |
-| Comparator offset change over 0.05 to 0.5 V, worst of 8 samples | 0.794 mV | 0.958 mV (ff_hot) | at most 1 mV | schematic | met, extracted run pending |
-| Comparator decision time at 1 mV | 0.99 ns | 2.39 ns (ss_cold) | at most 3 ns | schematic | met, extracted run pending |
-| Sampler SFDR, 1.8 Vpp near 5 MHz | 72.0 dB | 72.0 dB (tt) | at least 66 dB | schematic | met, extracted run pending |
-| Power, fast mode (analog 0.022 mW, logic 0.384 mW) | 0.406 mW | typical only | at most 0.6 mW | schematic and OpenSTA | met |
-| Power, slow mode (analog 0.006 mW, logic 0.147 mW) | 0.153 mW | typical only | at most 0.2 mW | schematic and OpenSTA | met |
+| Fast mode, 16 DC levels, code error after endpoint fit | 0.736 LSB | 0.736 LSB (tt) | at most 3 LSB | extracted comparator and switches, schematic array | met |
+| Slow mode, 16 DC levels, code error after endpoint fit | 0.798 LSB | typical only | at most 3 LSB | extracted comparator and switches, schematic array | met |
+| Sampled capacitance, one side | 813 fF | 737 fF (ff_hot) | at least 250 fF | extracted comparator and switches, schematic array | met |
+| MSB-transition DNL, sigma of 30 mismatch samples | 0.157 LSB | typical only | at most 0.3 LSB | schematic array, extracted loads | met |
+| Comparator offset change over 0.05 to 0.5 V, worst of 8 samples | 0.873 mV (sample 2 gave no value) | 1.202 mV (ff_hot sample 1) | at most 1 mV | extracted layout | missed, 4 of 32 runs gave no value, pending |
+| Comparator decision time at 1 mV | 1.127 ns | 2.658 ns (ss_cold) | at most 3 ns | extracted layout | met |
+| Sampler SFDR, 1.8 Vpp near 5 MHz | 74.2 dB | 72.9 dB (ff_hot) | at least 66 dB | extracted switches and comparator, schematic array | met |
+| Power, fast mode (analog 0.025 mW, logic 0.385 mW) | 0.410 mW | typical only | at most 0.6 mW | extracted comparator and switches, schematic array, OpenSTA | met |
+| Power, slow mode (analog 0.006 mW, logic 0.147 mW) | 0.153 mW | typical only | at most 0.2 mW | extracted comparator and switches, schematic array, OpenSTA | met |
 | Logic testbench failures | 0 | logic only | 0 | RTL in Icarus | met |
 | Unknown outputs after reset | 0 | logic only | 0 | RTL in Icarus | met |
-| Comparator input noise, .noise estimate (stretch) | 0.305 mV rms | 0.372 mV rms (ff_hot) | at most 0.3 mV rms | schematic | missed |
+| Comparator input noise, .noise estimate (stretch) | 0.299 mV rms | 0.366 mV rms (ff_hot) | at most 0.3 mV rms | extracted layout | missed |
 | Model SNDR near Nyquist, -0.5 dBFS (stretch 58.5 dB) | not built | | at least 56 dB | model | pending |
 | Model against transistors, mean code difference | not built | | at most 1 LSB | model | pending |
 | Routed logic: violations, slack at slow and fast corners | not built | | 0, at least 0 ns | flow | pending |
 
+Of the 32 offset runs (8 samples at 4 corners), 4 gave no figure. At 0.5 V in tt sample 2 and ss_hot sample 1, two decisions 0.2 mV apart came out in the wrong order, more than the 0.1 mV of memory that the search accepts. At ss_cold in samples 3 and 7, a probe within a few microvolts of the threshold did not resolve within the evaluation phase. The comparator's own configuration, `signoff run signoff/sar_comparator.toml`, ends SIGNOFF PASS on its decision-time row, and that of the switch, `signoff run signoff/sar_bootstrap_switch.toml`, ends SIGNOFF PASS with an SFDR of 72.9 to 79.1 dB on the extracted switch.
+
 The logic power is OpenSTA's figure on a Yosys netlist of `sar_logic` mapped to sg13g2_stdcell, at the activity of the same converter run. It counts each flop's clock energy about twice, because OpenSTA adds the Liberty's unconditioned clock-pin table to its state-dependent tables, so both power figures are pessimistic.
 
-Every transistor figure comes from the schematic with the kit's device models, the estimated wire loads of `sar_analog` and junction areas on every MOS. No block is drawn yet, so no figure comes from an extracted layout. The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`.
+The sampler bench also prints the largest terminal voltage of any switch device. On the extracted switch it is at most 1.49 V between gate and source (MSAMPLE, ff_hot) and 1.51 V between drain and source, against the 1.65 V gate voltage bound of the thin-oxide MOS in the SG13G2 process specification (sections 2.1 and 2.2). `dac_transitions` gives no row, so a whole `signoff run` does not run it. Its full scale, run at every corner with `signoff sim`, agrees with the 16-level fit within 0.09 % (the table is in `doc/design_review.rst`). The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`.
 
 ## Drawn cells
 
@@ -88,7 +90,7 @@ These runs stay outside CI, and their last results are recorded:
 | `make crossings` | the shortest bench of each block at the corner crossings that the specification's ranges allow | `doc/crossings.md` |
 | `make offset-margin` | the comparator's offset change over 30 mismatch samples at ff_hot, with the pair and the latch alone, and its decision time at ss_cold | `doc/notes/comparator-offset-margin.md` |
 
-CI (`.ci/run`) installs its system and Python packages and runs `make test`. A whole CI run on a clean clone with an empty HOME took 10 minutes 21 seconds of wall time on 8 cores (56 minutes of CPU time) and ended SIGNOFF OPEN.
+CI (`.ci/run`) installs its system and Python packages and runs `make test`. A whole CI run on a clean clone with an empty HOME took 14 minutes 57 seconds of wall time on 8 cores (85 minutes of CPU time). Both drawn cells ended SIGNOFF PASS and the converter SIGNOFF OPEN.
 
 ## Documents
 
