@@ -37,7 +37,9 @@ XDRVN1 DACN1 BOTNL2 VDD VREF VSS sar_bottom_driver_2
 XDRVN0 DACN0 BOTNL1 VDD VREF VSS sar_bottom_driver_1
 
 * estimated wire loads
-* Top plates to the switch and comparator. The array's own routing is in sar_cdac.
+* Top-level routing of the top plates between the drawn switch, the drawn
+* comparator and the array, which no extraction covers. The array's own routing
+* is in sar_cdac.
 CWIRETOPP TOPP VSS 3f
 CWIRETOPN TOPN VSS 3f
 

@@ -44,7 +44,7 @@ Sample 1 was split into its parts by replacing the mismatch of every device outs
 | cross-coupled NMOS 1.5 um / 0.3 um and tail 0.55 um long | 1.056 mV |
 | tail 0.6 um long | no figure, the decisions at 0.5 V overlapped by 0.2 mV (memory) |
 
-In the whole sign-off run, 4 of the 32 runs of the extracted comparator give no figure. At 0.5 V in tt sample 2 and ss_hot sample 1, two decisions 0.2 mV apart come out in the wrong order, which is more memory than the search's 0.1 mV bound, and at ss_cold in samples 3 and 7 a probe within microvolts of the threshold does not resolve within the evaluation phase. The schematic showed neither, and the memory at 0.5 V also appeared with the 0.6 um tail below.
+In the whole sign-off run, 4 of the 32 runs of the extracted comparator give no figure. At 0.5 V in tt sample 2 and ss_hot sample 1, two decisions 0.2 mV apart come out in the wrong order, which is more memory than the search's 0.1 mV bound, and at ss_cold in samples 3 and 7 a probe within microvolts of the threshold does not resolve within the evaluation phase. The schematic showed neither, and the memory at 0.5 V also appeared with the 0.6 um tail in the table above.
 
 No change of the latch alone brings the sample under 1 mV, and a longer tail that would costs the decision-time margin at ss_cold (2.90 ns on the extraction with a 0.6 um tail, against the 3 ns limit) and brings back memory at 0.5 V. The drawn comparator is kept as it is, and the row is listed in `signoff/pending` with this figure.
 
