@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Comparator offset over input common mode"""
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from dc_levels_post import read_waveforms  # noqa: E402
-from converter_run import run_ngspice  # noqa: E402
+from converter_run import command_environment, run_ngspice  # noqa: E402
 
 # Common modes in volts, the locked range first, then the design figures
 LOCKED_CMS = (0.5, 0.35, 0.25, 0.15, 0.05)
@@ -226,13 +225,7 @@ def search(header, netlist, folder, cms):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"comparator_offset: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
+    header, netlist, folder = command_environment("comparator_offset")
 
     cms = LOCKED_CMS + DESIGN_CMS
     try:

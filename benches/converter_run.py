@@ -30,6 +30,15 @@ def missing_cells(netlist, root=ROOT):
     return sorted(used - defined)
 
 
+def command_environment(bench):
+    """Header, netlist and run folder of a command bench, or exit 2 outside signoff."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"{bench}: {missing.args[0]} is not set", file=sys.stderr)
+        sys.exit(2)
+
+
 def signoff_inputs(bench):
     """Header, netlist, run folder and logic threshold of a converter command bench."""
     try:

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Array transitions by null measurement"""
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from comparator_offset import (bracket_from_record, decision_control, decisions_at, first_probes,  # noqa: E402
                                inner_probes, pwl)
-from converter_run import run_ngspice  # noqa: E402
+from converter_run import command_environment, run_ngspice  # noqa: E402
 from dc_levels_post import read_waveforms  # noqa: E402
 
 BITS = 10
@@ -185,13 +184,7 @@ def search(header, netlist, folder, codes=CODES):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"dac_transitions: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
+    header, netlist, folder = command_environment("dac_transitions")
 
     try:
         records = search(header, netlist, folder)
