@@ -7,7 +7,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from dc_levels_post import read_waveforms  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model.waveforms import read_waveforms  # noqa: E402
 from converter_run import command_environment, run_ngspice  # noqa: E402
 
 # Common modes in volts, the locked range first, then the design figures

@@ -13,7 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from dc_levels_post import conversions, endpoint_error, read_waveforms  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from dc_levels_post import conversions, endpoint_error  # noqa: E402
+from model.waveforms import figures, read_waveforms  # noqa: E402
 from converter_run import COSIM, run_length, run_ngspice, signoff_inputs  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "telemetry_sar.toml"
@@ -24,7 +26,6 @@ FRAME = 100e-9
 COMMON_MODE = 0.45
 INPUT_LINES = ("BINP vinp_source 0 V = {cm} + v(level) / 2", "BINN vinn_source 0 V = {cm} - v(level) / 2")
 RESET_LINES = ("VRSTN rst_n_source 0 PWL(0 0 ", ".ic v(xa.xswitchp.boost)=0")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 @dataclass(frozen=True)
@@ -97,19 +98,6 @@ def window_offset(code, window):
     """How far a code lies outside a window, zero inside it."""
     low, high = window
     return max(low - code, code - high, 0.0)
-
-
-def figures(text):
-    """Every 'name = number' line of a tool's output, the last value kept."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
 
 
 def judge(case, found):

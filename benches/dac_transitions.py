@@ -5,10 +5,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from comparator_offset import (bracket_from_record, decision_control, decisions_at, first_probes,  # noqa: E402
                                inner_probes, pwl)
 from converter_run import command_environment, run_ngspice  # noqa: E402
-from dc_levels_post import read_waveforms  # noqa: E402
+from model.waveforms import read_waveforms  # noqa: E402
 
 BITS = 10
 MIDSCALE = 512

@@ -5,40 +5,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.waveforms import crossings, read_waveforms, value_at  # noqa: E402
+
 CODE_BITS = 10
-
-
-def read_waveforms(path):
-    """Read a wrdata table with a header line of vector names."""
-    with open(path) as stream:
-        header = stream.readline().split()
-        if not header or header[0] != "time":
-            raise ValueError(f"{path}: no vector names in the first line")
-        rows = []
-        for number, line in enumerate(stream, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-            rows.append([float(field) for field in fields])
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    table = np.array(rows)
-    return {name: table[:, column] for column, name in enumerate(header)}
-
-
-def crossings(time, signal, threshold, rising):
-    """Interpolated times where the signal crosses the threshold in one direction."""
-    above = signal > threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def value_at(time, signal, instants):
-    return np.interp(instants, time, signal)
 
 
 def conversions(waves, threshold):

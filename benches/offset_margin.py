@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-from converter_cases import figures  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model.waveforms import figures  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "telemetry_sar.toml"
 FOLDER = ROOT / "build" / "offset_margin"

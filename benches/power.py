@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Converter power"""
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,8 +8,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from converter_run import COSIM, run_length, run_ngspice, signoff_inputs  # noqa: E402
-from dc_levels_post import crossings, read_waveforms  # noqa: E402
+from model.waveforms import crossings, figure, read_waveforms  # noqa: E402
 
 CLOCK_PERIOD = 1 / 120e6
 FIRST_CLOCK_EDGE = 4.1667e-9
@@ -25,7 +25,6 @@ LOGIC_SCRIPT = ROOT / "benches" / "logic_power.py"
 
 CORE_LINE = "XA vinp vinn vref vdd 0 "
 SUPPLIES = {"vdd": "vvdd", "vref": "vvref"}
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def elements(text):
@@ -162,20 +161,6 @@ def comparator_bits(time, clock, comp, threshold, period=CLOCK_PERIOD, first_edg
         raise ValueError("a clock edge is missing or out of place")
     levels = np.interp(edges, time, np.asarray(comp, dtype=float))
     return (levels > threshold).astype(int)
-
-
-def figure(text, name):
-    """Value of the one line 'name = number' in a tool's output."""
-    values = []
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            values.append(float(match.group(2)))
-    if len(values) != 1:
-        raise ValueError(f"{len(values)} lines '{name} = number', expected one")
-    if not np.isfinite(values[0]):
-        raise ValueError(f"{name} is not finite")
-    return values[0]
 
 
 def logic_power_mw(mode, comp_path, workdir, script=LOGIC_SCRIPT):

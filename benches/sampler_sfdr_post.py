@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.waveforms import read_waveforms  # noqa: E402
+
 RECORD_NAME = "sampler_sfdr.txt"
 LOG_NAME = "run.log"
 SWITCH = Path(__file__).resolve().parent.parent / "spice" / "sar_bootstrap_switch.spice"
@@ -21,17 +24,15 @@ HOLD_DELAY = 3e-9
 
 
 def read_record(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.loadtxt(handle, ndmin=2)
-    missing = [name for name in COLUMNS if name not in names]
+    waves = read_waveforms(path)
+    missing = [name for name in COLUMNS if name not in waves]
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)}")
-    if rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise ValueError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns")
-    if not np.all(np.isfinite(rows)):
+    record = {name: waves[name] for name in COLUMNS}
+    if len(record["time"]) < 2:
+        raise ValueError(f"{path}: {len(record['time'])} rows")
+    if not all(np.all(np.isfinite(values)) for values in record.values()):
         raise ValueError(f"{path}: values that are not finite")
-    record = {name: rows[:, names.index(name)] for name in COLUMNS}
     if np.any(np.diff(record["time"]) < 0):
         raise ValueError(f"{path}: time runs backwards")
     return record

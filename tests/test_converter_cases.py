@@ -70,13 +70,6 @@ def test_code_window_of_the_top_level():
     assert cases.window_offset(980.7, (987.7, 1002.4)) == pytest.approx(7.0)
 
 
-def test_figures_from_tool_output():
-    print("converter_cases: figure lines")
-    text = "dc_levels: +0.05581 V -> 544\nwords = 9\nbad_words = 0\ncode_error_lsb = oops\n"
-    assert cases.figures(text) == {"words": 9, "bad_words": 0}
-    assert cases.figures("") == {}
-
-
 def test_harness_sets_the_common_mode(tmp_path):
     print("converter_cases: testbench at another common mode")
     text = cases.harness(ROOT, 0.42)

@@ -176,15 +176,6 @@ def test_measure_rejects_missing_word(tmp_path):
         power.measure("fast", waves, THRESHOLD, tmp_path)
 
 
-def test_figure_parsing():
-    print("power: figure lines")
-    assert power.figure("yosys done\nlogic_mw = 0.1875\n", "logic_mw") == pytest.approx(0.1875)
-    for text in ("", "logic_mw = fast\n", "logic_mw = 0.1\nlogic_mw = 0.2\n", "logic_uw = 190\n",
-                 "logic_mw = nan\n"):
-        with pytest.raises(ValueError):
-            power.figure(text, "logic_mw")
-
-
 def test_logic_power_call(tmp_path):
     print("power: logic power script")
     good = tmp_path / "good.py"

@@ -1,0 +1,1 @@
+"""telemetry_sar converter model"""
