@@ -28,6 +28,10 @@ RHOLDN topn cm 1G
 RLSBP lsbp vref 1G
 RLSBN lsbn vref 1G
 
+* top-plate probes for the sampled capacitance
+ITOPP 0 topp dc 0 ac 0
+ITOPN 0 topn dc 0 ac 0
+
 * bottom plates, each from VREF through a driver's resistance
 VBP16 sp16 vref dc 0 ac 0
 VBP8 sp8 vref dc 0 ac 0
@@ -84,6 +88,18 @@ foreach source vbp16 vbp8 vbp4 vbp2 vbp1 vlp8 vlp4 vlp2 vlp1 vbn16 vbn8 vbn4 vbn
   alter $source acmag = 0
 end
 
+* sampled capacitance from the top-plate impedance
+alter itopp acmag = 1
+ac lin 1 1meg 1meg
+let top_capacitance_p = 1e15 / (2 * pi * 1e6 * mag(v(topp)))
+set top_capacitance_p = $&top_capacitance_p
+alter itopp acmag = 0
+alter itopn acmag = 1
+ac lin 1 1meg 1meg
+let top_capacitance_n = 1e15 / (2 * pi * 1e6 * mag(v(topn)))
+set top_capacitance_n = $&top_capacitance_n
+alter itopn acmag = 0
+
 * collect both sides' weights
 let msb_p = $top_p[1]
 let rest_p = $top_p[2] + $top_p[3] + $top_p[4] + $top_p[5] + $top_p[6] + $top_p[7] + $top_p[8] + $top_p[9]
@@ -108,5 +124,20 @@ echo "dnl_lsb = $&dnl_512"
 echo "dnl_511_lsb = $&dnl_511"
 echo "bridge_dnl_lsb = $&bridge_dnl"
 echo "alpha_p = $&msb_p"
+echo "sampled_p_ff = $top_capacitance_p"
+echo "sampled_n_ff = $top_capacitance_n"
+
+* every weight for the converter model, MSB first
+* Each weight is also read on the other side's plate, which the comparator
+* input couples to it.
+let index = 1
+while index <= 9
+  let other = index + 9
+  echo "weight_p$&index = $top_p[$&index]"
+  echo "weight_n$&index = $top_n[$&other]"
+  echo "coupling_p$&index = $top_n[$&index]"
+  echo "coupling_n$&index = $top_p[$&other]"
+  let index = index + 1
+end
 .endc
 .end

@@ -29,8 +29,8 @@ module sar_logic (
     logic       frame_end;
     logic       running;
     logic       window;
-    logic [9:1] decision;
-    logic [8:0] switched;
+    logic [8:0] switched_p;
+    logic [8:0] switched_n;
 
     // Reset synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -105,31 +105,36 @@ module sar_logic (
         .gated_clock (comp_clk)
     );
 
-    // Capture decisions D9 to D1
+    // Capture decisions D9 to D1 as the side that each one switches
+    // Each bit has one flop per side, and both start a frame cleared. At the
+    // deciding edge exactly one of them rises, so the two commands of a bit
+    // are never active together, not even for a gate delay.
     always_ff @(posedge logic_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            decision <= '0;
-            switched <= '0;
+            switched_p <= '0;
+            switched_n <= '0;
         end else if (frame_end) begin
-            switched <= '0;
+            switched_p <= '0;
+            switched_n <= '0;
         end else if (cycle >= 4'd2) begin
             for (int k = 1; k <= 9; k++)
-                if (cycle == 4'(11 - k))
-                    decision[k] <= comp;
-            switched <= {1'b1, switched[8:1]};
+                if (cycle == 4'(11 - k)) begin
+                    switched_p[k - 1] <= comp;
+                    switched_n[k - 1] <= !comp;
+                end
         end
     end
 
-    // Switch the higher side of each decided bit
-    assign dac_p = ~(switched & decision);
-    assign dac_n = ~(switched & ~decision);
+    // Drive the bottom plates low-active
+    assign dac_p = ~switched_p;
+    assign dac_n = ~switched_n;
 
     // Load the word with D0
     always_ff @(posedge logic_clk or negedge reset_sync_n) begin
         if (!reset_sync_n)
             dout <= '0;
         else if (frame_end && running)
-            dout <= {decision, comp};
+            dout <= {switched_p, comp};
     end
 
     // Flag each word for one clk cycle

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Block runs for the converter model"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from comparator_offset import offset_from_record, search  # noqa: E402
+from converter_run import run_ngspice  # noqa: E402
+from model.waveforms import figures  # noqa: E402
+
+WEIGHT_DECK = ROOT / "benches" / "msb_dnl.sp"
+NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
+BITS = 9
+
+# Common modes that a conversion passes through, from the sampled 0.45 V to
+# the last decisions
+MODEL_CMS = (0.45, 0.23, 0.12, 0.05, 0.015)
+
+# Fewest common modes with an offset that still span the conversion
+LEAST_CMS = 4
+
+
+def standalone(source, header, netlist, root=ROOT):
+    """A sign-off deck with the run's models and cells included after its title."""
+    lines = Path(source).read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise ValueError(f"{source}: no title line")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def run_deck(name, source, header, netlist, folder):
+    """Run one block deck in its own folder and return its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(standalone(source, header, netlist))
+    run_ngspice(deck_path, name)
+    return figures(deck_path.with_suffix(".log").read_text())
+
+
+def array_figures(found, bits=BITS):
+    """Differential weights of both sides and the mean sampled capacitance (F).
+
+    A P capacitor also moves the N plate a little through the comparator input,
+    so the differential step of each weight is its own plate's response less
+    the other plate's.
+    """
+    names = [f"{kind}_{side}{index}" for kind in ("weight", "coupling") for side in "pn"
+             for index in range(1, bits + 1)]
+    missing = [name for name in names + ["sampled_p_ff", "sampled_n_ff"] if name not in found]
+    if missing:
+        raise ValueError(f"weight run printed no {', '.join(missing[:4])}")
+    weights = {}
+    for side in "pn":
+        own = np.array([found[f"weight_{side}{index}"] for index in range(1, bits + 1)])
+        other = np.array([found[f"coupling_{side}{index}"] for index in range(1, bits + 1)])
+        weights[side] = own - other
+        if np.any(weights[side] <= 0) or np.any(np.diff(weights[side]) >= 0):
+            raise ValueError(f"side {side}: weights {weights[side]} do not fall with the bit")
+    sampled = 0.5 * (found["sampled_p_ff"] + found["sampled_n_ff"]) * 1e-15
+    return weights["p"], weights["n"], sampled
+
+
+def offsets_from_search(records, failures, cms=MODEL_CMS, least=LEAST_CMS):
+    """Common modes and offsets (V) of the search, and the common modes left out."""
+    found, left_out = {}, {}
+    for cm in cms:
+        try:
+            if cm in failures:
+                raise ValueError(failures[cm])
+            found[cm], _ = offset_from_record(records[cm])
+        except ValueError as error:
+            left_out[cm] = str(error)
+    if len(found) < least:
+        raise ValueError(f"offsets at {len(found)} of {len(cms)} common modes: {left_out}")
+    ordered = sorted(found)
+    return np.array(ordered), np.array([found[cm] for cm in ordered]), left_out
+
+
+def block_parameters(header, netlist, folder, label):
+    """Array, comparator offset and noise of this corner and sample, from their block runs."""
+
+    # Weights and sampled capacitance
+    found = run_deck("weights", WEIGHT_DECK, header, netlist, folder / "weights")
+    weights_p, weights_n, sampled = array_figures(found)
+    print(f"{label}: weights and sampled capacitance read, {sampled * 1e15:.1f} fF", file=sys.stderr, flush=True)
+
+    # Comparator noise
+    found = run_deck("noise", NOISE_DECK, header, netlist, folder / "noise")
+    if "input_noise_mv" not in found:
+        raise ValueError("noise run printed no input_noise_mv")
+    noise = found["input_noise_mv"] * 1e-3
+    print(f"{label}: comparator noise {noise * 1e3:.3f} mV rms", file=sys.stderr, flush=True)
+
+    # Comparator offset against common mode
+    offset_folder = folder / "offset"
+    offset_folder.mkdir(parents=True, exist_ok=True)
+    records, failures = search(header, netlist, offset_folder, MODEL_CMS)
+    cms, offsets, left_out = offsets_from_search(records, failures)
+    for cm, reason in left_out.items():
+        print(f"{label}: no offset at {cm * 1e3:.0f} mV, interpolated from its neighbours: {reason}")
+    return {
+        "weights_p": weights_p,
+        "weights_n": weights_n,
+        "sampled_capacitance": sampled,
+        "comparator_noise": noise,
+        "offset_common_modes": cms,
+        "offsets": offsets,
+        "vref": corner_value("SIGNOFF_VREF"),
+        "temperature": corner_value("SIGNOFF_TEMP"),
+    }
+
+
+def corner_value(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise ValueError(f"{name} is not set to a number, so run this bench through signoff")
