@@ -83,7 +83,7 @@ converter-cases: $(COSIM_LIB)
 # ---------------------------------------------------------------------------
 # Design runs outside CI
 
-.PHONY: offset-margin crossings
+.PHONY: offset-margin crossings model-linearity converter-sine dac-command-runt
 
 # Comparator offset change over 30 mismatch samples at ff_hot, with the pair
 # and the latch alone, and the decision time at ss_cold
@@ -93,6 +93,31 @@ offset-margin:
 # Shortest bench of each block at the corner crossings
 crossings: $(COSIM_LIB)
 	python3 benches/crossings.py
+
+# Model DNL and INL over every code at tt, 8 mismatch samples
+model-linearity: layout
+	rm -rf build/model_linearity
+	signoff sim signoff/telemetry_sar.toml model_linearity --corner tt --samples 8 -j 2 --out build/model_linearity
+
+# Transistor converter and model on one 64-word near-Nyquist tone, tt and ff_hot
+converter-sine: $(COSIM_LIB) layout
+	rm -rf build/converter_sine
+	pids=""; for corner in tt ff_hot; do \
+		signoff sim signoff/telemetry_sar.toml converter_sine --corner $$corner --out build/converter_sine/$$corner & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# Array top plates with a 150 ps runt on the other side's command, ss_cold and ff_hot
+dac-command-runt: layout
+	rm -rf build/dac_command_runt
+	pids=""; for corner in ss_cold ff_hot; do \
+		signoff sim signoff/telemetry_sar.toml dac_command_runt --corner $$corner --out build/dac_command_runt/$$corner & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+include doc/datasheet.mk
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

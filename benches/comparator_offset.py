@@ -60,22 +60,28 @@ def bracket_from_record(record, memory_limit=MEMORY_LIMIT):
     True when OUTP won. Normally the interval runs from the highest input
     decided low to the lowest input decided high. Where the two overlap,
     because a decision remembers the cycle before, the overlap is returned,
-    up to memory_limit wide.
+    up to memory_limit wide. A decision of None, a probe that the comparator
+    did not resolve within its evaluation phase, narrows nothing.
     """
     if not record:
         raise ValueError("empty decision record")
-    lows = [level for level, decision in record if not decision]
-    highs = [level for level, decision in record if decision]
+    lows = [level for level, decision in record if decision is not None and not decision]
+    highs = [level for level, decision in record if decision is not None and decision]
     if not lows:
         raise ValueError(f"every decision high down to {min(highs) * 1e3:.3f} mV: offset below the search range")
     if not highs:
         raise ValueError(f"every decision low up to {max(lows) * 1e3:.3f} mV: offset above the search range")
     low, high = max(lows), min(highs)
-    if low < high:
-        return low, high
     if low - high > memory_limit:
         raise ValueError(f"decisions not monotonic: low at {low * 1e3:.4f} mV above high at {high * 1e3:.4f} mV")
-    return high, low
+    bracket = (low, high) if low < high else (high, low)
+
+    # An undecided probe sits on the threshold, so it must lie in the bracket
+    for level, decision in record:
+        if decision is None and not bracket[0] - memory_limit <= level <= bracket[1] + memory_limit:
+            raise ValueError(f"undecided at {level * 1e3:.4f} mV, outside the bracket "
+                             f"{bracket[0] * 1e3:.4f} to {bracket[1] * 1e3:.4f} mV")
+    return bracket
 
 
 def offset_from_record(record, memory_limit=MEMORY_LIMIT):
@@ -174,7 +180,7 @@ def decisions(waves, count):
 
 
 def decisions_at(waves, times):
-    """Decision at each instant, True where OUTP is high and OUTN low."""
+    """Decision at each instant, True where OUTP is high and OUTN low, None where neither has won."""
     for name in ("time", "outp", "outn", "vdd"):
         if name not in waves:
             raise ValueError(f"no vector {name} in the waveforms")
@@ -182,10 +188,7 @@ def decisions_at(waves, times):
         raise ValueError(f"waveforms end at {waves['time'][-1] * 1e9:.2f} ns, before cycle {len(times)}")
     difference = np.interp(times, waves["time"], waves["outp"] - waves["outn"])
     supply = float(np.median(waves["vdd"]))
-    unresolved = np.nonzero(np.abs(difference) < supply / 2)[0]
-    if len(unresolved):
-        raise ValueError(f"outputs unresolved in cycles {list(unresolved)}")
-    return list(difference > 0)
+    return [None if abs(value) < supply / 2 else bool(value > 0) for value in difference]
 
 
 def simulate(name, header, netlist, cycles, folder):
@@ -221,7 +224,9 @@ def search(header, netlist, folder, cms):
         found = simulate(f"stage_{stage + 1}", header, netlist, cycles, folder)
         for (cm, level), decision in zip(cycles, found):
             records[cm].append((level, decision))
-        print(f"comparator_offset: stage {stage + 1} of {STAGES}, {len(cycles)} cycles", flush=True)
+        undecided = sum(decision is None for decision in found)
+        print(f"comparator_offset: stage {stage + 1} of {STAGES}, {len(cycles)} cycles, {undecided} undecided",
+              flush=True)
     return records, failures
 
 

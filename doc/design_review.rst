@@ -68,13 +68,18 @@ listed in ``signoff/pending``.
    * - A late decision reaching the array through two flops could switch both
        sides or neither.
      - costs margin
-     - Each decision is captured in one flop, and both commands of that bit
-       derive from it. Every bridge has one threshold.
+     - Each decision was first captured in one flop, with a second flop
+       marking the bit as switched. That pair dipped the other side's command
+       at the deciding edge, and a 150 ps dip put 23 LSB on the N plate at
+       ff_hot. Each bit now has one flop per side, both loaded from comp at
+       the same edge, so the commands never overlap. They can disagree only
+       on a decision that ends inside their setup window, after the 3 ns
+       that the decision-time row allows. Every bridge has one threshold.
      - ``logic_bench`` drives comp inside the setup window and checks that no
        bit switches both sides. The tt converter run at zero differential
-       input (``make converter-cases``) accepts only 511 or 512. The
-       runt that the gate netlist shows on the other side's command at the
-       deciding edge is not simulated on the array yet, and is listed.
+       input (``make converter-cases``) accepts only 511 or 512.
+       ``make dac-command-runt`` gives the effect of the old runt on the
+       array, recorded in the note on the switch-command runt.
    * - The logic power was under-budgeted, and slow mode ran ungated flops.
      - costs margin
      - Logic budgeted at 190 uW fast. Slow mode gates the frame logic to one
@@ -84,8 +89,10 @@ listed in ``signoff/pending``.
        every 16th code.
      - cosmetic
      - Cb = (16 Cu + CpL)/15 for CpL = 4 fF.
-     - ``msb_dnl`` prints ``bridge_dnl_lsb``. The model's bridge test is
-       *planned*.
+     - ``msb_dnl`` prints ``bridge_dnl_lsb``. The model's
+       ``test_lsb_node_parasitic_bends_the_bridge`` and
+       ``test_split_weights_by_hand`` check the bridge, and the planted fault
+       ``model_bridge_side`` must fail the second.
    * - In slow mode DVALID lasted four CLK cycles, so a receiver on CLK took
        every word four times.
      - blocks use
@@ -146,8 +153,10 @@ listed in ``signoff/pending``.
        note on the comparator offset margin.
    * - A ramp-based offset in the model breaks the CI budget.
      - breaks the CI time
-     - The model will use the staged search of ``comparator_offset``.
-     - *planned*, with the model.
+     - The model uses the staged search of ``comparator_offset`` at five
+       common modes from 0.45 to 0.015 V, about 100 decisions.
+     - ``model_sndr`` at every corner and sample, about 30 s of one core
+       a run.
    * - ``sampler_sfdr`` loaded each switch with a 12 fF linear capacitor in
        place of the comparator, whose PMOS gate capacitance changes with the
        input.

@@ -129,12 +129,22 @@ def test_decisions_from_waveforms(tmp_path):
     assert bench.decisions(waves, 3) == [True, False, True]
 
 
-def test_unresolved_output_fails(tmp_path):
-    print("outputs near mid-rail in one cycle must fail")
+def test_unresolved_output_reads_as_undecided(tmp_path):
+    print("outputs near mid-rail in one cycle give no decision")
     path = tmp_path / "waves.txt"
     write_waves(path, [1.2, 0.6, 1.2], [0.0, 0.6, 0.0])
-    with pytest.raises(ValueError, match="unresolved"):
-        bench.decisions(bench.read_waveforms(path), 3)
+    assert bench.decisions(bench.read_waveforms(path), 3) == [True, None, True]
+
+
+def test_undecided_probe_narrows_nothing():
+    print("an undecided probe inside the bracket leaves it, one outside must fail")
+    record = [(-1e-3, False), (0.2e-3, None), (1e-3, True)]
+    assert bench.bracket_from_record(record) == pytest.approx((-1e-3, 1e-3))
+    assert bench.bracket_from_record(list(reversed(record))) == pytest.approx((-1e-3, 1e-3))
+    with pytest.raises(ValueError, match="undecided"):
+        bench.bracket_from_record([(-1e-3, False), (1e-3, True), (3e-3, None)])
+    with pytest.raises(ValueError):
+        bench.bracket_from_record([(0.0, None)])
 
 
 def test_short_waveforms_fail(tmp_path):
