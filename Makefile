@@ -99,23 +99,23 @@ model-linearity: layout
 	rm -rf build/model_linearity
 	signoff sim signoff/telemetry_sar.toml model_linearity --corner tt --samples 8 -j 2 --out build/model_linearity
 
-# Transistor converter and model on one 64-word near-Nyquist tone, tt and ff_hot
-converter-sine: $(COSIM_LIB) layout
-	rm -rf build/converter_sine
-	pids=""; for corner in tt ff_hot; do \
-		signoff sim signoff/telemetry_sar.toml converter_sine --corner $$corner --out build/converter_sine/$$corner & \
+# Run one bench at several corners side by side, each into its own folder
+define corner_sims
+	rm -rf $(2)
+	pids=""; for corner in $(3); do \
+		signoff sim signoff/telemetry_sar.toml $(1) --corner $$corner --out $(2)/$$corner & \
 		pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+endef
+
+# Transistor converter and model on one 64-word near-Nyquist tone, tt and ff_hot
+converter-sine: $(COSIM_LIB) layout
+	$(call corner_sims,converter_sine,build/converter_sine,tt ff_hot)
 
 # Array top plates with a 150 ps runt on the other side's command, ss_cold and ff_hot
 dac-command-runt: layout
-	rm -rf build/dac_command_runt
-	pids=""; for corner in ss_cold ff_hot; do \
-		signoff sim signoff/telemetry_sar.toml dac_command_runt --corner $$corner --out build/dac_command_runt/$$corner & \
-		pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(call corner_sims,dac_command_runt,build/dac_command_runt,ss_cold ff_hot)
 
 include doc/datasheet.mk
 

@@ -230,6 +230,19 @@ def search(header, netlist, folder, cms):
     return records, failures
 
 
+def offsets_found(records, failures, cms):
+    """Offset and half width at each common mode of a search, and the reason for each one left out."""
+    offsets, half_widths, left_out = {}, {}, {}
+    for cm in cms:
+        try:
+            if cm in failures:
+                raise ValueError(failures[cm])
+            offsets[cm], half_widths[cm] = offset_from_record(records[cm])
+        except ValueError as error:
+            left_out[cm] = str(error)
+    return offsets, half_widths, left_out
+
+
 def main():
     header, netlist, folder = command_environment("comparator_offset")
 
@@ -241,19 +254,13 @@ def main():
         return 1
 
     # Offset at each common mode
-    offsets = {}
-    half_widths = []
+    offsets, half_widths, left_out = offsets_found(records, failures, cms)
     for cm in cms:
-        try:
-            if cm in failures:
-                raise ValueError(failures[cm])
-            offsets[cm], half_width = offset_from_record(records[cm])
-        except ValueError as error:
-            print(f"comparator_offset: no offset at common mode {cm * 1e3:.0f} mV: {error}")
-            continue
-        half_widths.append(half_width)
-        print(f"offset_{cm_label(cm)}_mv = {offsets[cm] * 1e3:.4f}")
-    print(f"offset_resolution_mv = {max(half_widths, default=0) * 1e3:.4f}")
+        if cm in left_out:
+            print(f"comparator_offset: no offset at common mode {cm * 1e3:.0f} mV: {left_out[cm]}")
+        else:
+            print(f"offset_{cm_label(cm)}_mv = {offsets[cm] * 1e3:.4f}")
+    print(f"offset_resolution_mv = {max(half_widths.values(), default=0) * 1e3:.4f}")
 
     # Change over the locked range
     try:

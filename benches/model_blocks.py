@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from comparator_offset import offset_from_record, search  # noqa: E402
+from comparator_offset import offsets_found, search  # noqa: E402
 from converter_run import run_ngspice  # noqa: E402
 from model.waveforms import figures  # noqa: E402
 
@@ -44,7 +44,7 @@ def run_deck(name, source, header, netlist, folder):
 
 
 def array_figures(found, bits=BITS):
-    """Differential weights of both sides and the mean sampled capacitance (F).
+    """Differential weights of both sides, the mean sampled capacitance (F) and the input feedthrough.
 
     A P capacitor also moves the N plate a little through the comparator input,
     so the differential step of each weight is its own plate's response less
@@ -52,7 +52,7 @@ def array_figures(found, bits=BITS):
     """
     names = [f"{kind}_{side}{index}" for kind in ("weight", "coupling") for side in "pn"
              for index in range(1, bits + 1)]
-    missing = [name for name in names + ["sampled_p_ff", "sampled_n_ff"] if name not in found]
+    missing = [name for name in names + ["sampled_p_ff", "sampled_n_ff", "input_feedthrough"] if name not in found]
     if missing:
         raise ValueError(f"weight run printed no {', '.join(missing[:4])}")
     weights = {}
@@ -63,19 +63,12 @@ def array_figures(found, bits=BITS):
         if np.any(weights[side] <= 0) or np.any(np.diff(weights[side]) >= 0):
             raise ValueError(f"side {side}: weights {weights[side]} do not fall with the bit")
     sampled = 0.5 * (found["sampled_p_ff"] + found["sampled_n_ff"]) * 1e-15
-    return weights["p"], weights["n"], sampled
+    return weights["p"], weights["n"], sampled, found["input_feedthrough"]
 
 
 def offsets_from_search(records, failures, cms=MODEL_CMS, least=LEAST_CMS):
     """Common modes and offsets (V) of the search, and the common modes left out."""
-    found, left_out = {}, {}
-    for cm in cms:
-        try:
-            if cm in failures:
-                raise ValueError(failures[cm])
-            found[cm], _ = offset_from_record(records[cm])
-        except ValueError as error:
-            left_out[cm] = str(error)
+    found, _, left_out = offsets_found(records, failures, cms)
     if len(found) < least:
         raise ValueError(f"offsets at {len(found)} of {len(cms)} common modes: {left_out}")
     ordered = sorted(found)
@@ -87,7 +80,7 @@ def block_parameters(header, netlist, folder, label):
 
     # Weights and sampled capacitance
     found = run_deck("weights", WEIGHT_DECK, header, netlist, folder / "weights")
-    weights_p, weights_n, sampled = array_figures(found)
+    weights_p, weights_n, sampled, feedthrough = array_figures(found)
     print(f"{label}: weights and sampled capacitance read, {sampled * 1e15:.1f} fF", file=sys.stderr, flush=True)
 
     # Comparator noise
@@ -108,6 +101,7 @@ def block_parameters(header, netlist, folder, label):
         "weights_p": weights_p,
         "weights_n": weights_n,
         "sampled_capacitance": sampled,
+        "input_feedthrough": feedthrough,
         "comparator_noise": noise,
         "offset_common_modes": cms,
         "offsets": offsets,

@@ -11,21 +11,41 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from converter_run import command_environment  # noqa: E402
 from model_blocks import block_parameters  # noqa: E402
-from model.converter import Parameters, convert  # noqa: E402
-from model.spectrum import RECORD, coherent_cycles, spectrum_figures, tone, tone_amplitude  # noqa: E402
+from model.converter import BITS, Parameters, convert  # noqa: E402
+from model.spectrum import RECORD, SAMPLE_RATE, coherent_cycles, spectrum_figures, tone, tone_amplitude  # noqa: E402
 
 LEVEL_DBFS = -0.5
+TONE_PHASE = 0.3
+
+# The switch opens about 0.6 ns after TRACK falls, and each decision
+# integrates about 0.5 ns into its evaluation phase, which begins half a
+# CLK cycle after TRACK falls
+CLOCK_PERIOD = 8.3333e-9
+FIRST_DECISION = 4.07e-9
 
 # The model's own noise draws, fixed for every run and apart from the
 # simulator's mismatch seed
 NOISE_SEED = 7
 
 
+def decision_instants(bits=BITS, clock=CLOCK_PERIOD):
+    """Time (s) from the sampling instant to the integration of each of D9 to D0."""
+    return FIRST_DECISION + clock * np.arange(bits)
+
+
 def tone_record(parameters, seed=NOISE_SEED, level_dbfs=LEVEL_DBFS, count=RECORD):
-    """Codes of a coherent near-Nyquist tone at a level below the model's full scale."""
+    """Codes of a coherent near-Nyquist tone at a level below the model's full scale.
+
+    The tone keeps moving while a sample is converted, and the open switches
+    pass a little of that change to the plates at every decision.
+    """
     cycles, frequency = coherent_cycles(count)
-    samples = tone(tone_amplitude(parameters.full_scale, level_dbfs), cycles, count)
-    return convert(samples, parameters, noise=True, seed=seed), cycles, frequency
+    amplitude = tone_amplitude(parameters.full_scale, level_dbfs)
+    samples = tone(amplitude, cycles, count, TONE_PHASE)
+    instants = np.arange(count)[:, None] / SAMPLE_RATE + decision_instants()[None, :]
+    later = amplitude * np.sin(2 * np.pi * frequency * instants + TONE_PHASE)
+    changes = later - samples[:, None]
+    return convert(samples, parameters, noise=True, seed=seed, input_changes=changes), cycles, frequency
 
 
 def main():
@@ -53,6 +73,7 @@ def main():
     print(f"sampled_ff = {parameters.sampled_capacitance * 1e15:.2f}")
     print(f"comparator_noise_mv = {parameters.comparator_noise * 1e3:.4f}")
     print(f"offset_change_mv = {(offsets.max() - offsets.min()) * 1e3:.4f}")
+    print(f"input_feedthrough = {parameters.input_feedthrough:.4g}")
     print(f"energy_pj = {conversion.energy.mean() * 1e12:.4f}")
     return 0
 

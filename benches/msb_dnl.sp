@@ -10,7 +10,7 @@ XP topp lsbp bp16 bp8 bp4 bp2 bp1 lp8 lp4 lp2 lp1 track vref vdd 0 sar_cdac
 XN topn lsbn bn16 bn8 bn4 bn2 bn1 ln8 ln4 ln2 ln1 track vref vdd 0 sar_cdac
 
 * top-plate loads: open switches, comparator in reset, wiring
-VIN vin_source 0 0.45
+VIN vin_source 0 dc 0.45 ac 0
 RIN vin_source vin 100
 XSWITCHP vin topp track vdd 0 sar_bootstrap_switch
 XSWITCHN vin topn track vdd 0 sar_bootstrap_switch
@@ -99,6 +99,13 @@ ac lin 1 1meg 1meg
 let top_capacitance_n = 1e15 / (2 * pi * 1e6 * mag(v(topn)))
 set top_capacitance_n = $&top_capacitance_n
 alter itopn acmag = 0
+
+* input feedthrough of the open switches near Nyquist
+alter vin acmag = 1
+ac lin 1 5meg 5meg
+let feedthrough = 0.5 * (mag(v(topp)) + mag(v(topn)))
+echo "input_feedthrough = $&feedthrough"
+alter vin acmag = 0
 
 * collect both sides' weights
 let msb_p = $top_p[1]

@@ -47,7 +47,8 @@ class Parameters:
     offset_common_modes (V). comparator_noise is the input-referred noise of
     one decision (V rms). input_offset (V differential) is added to every
     sample, and input_common_mode (V) is the common mode that both inputs
-    are sampled about.
+    are sampled about. input_feedthrough is the top-plate step per volt of
+    input step through the open sampling switch.
 
     A decision is P higher when VP - VN - offset(cm) + noise > 0, with cm the
     mean of the two top plates at that decision. A positive offset therefore
@@ -66,6 +67,7 @@ class Parameters:
     comparator_noise: float
     input_offset: float = 0.0
     input_common_mode: float = 0.45
+    input_feedthrough: float = 0.0
 
     def __post_init__(self):
         self.weights_p = _weights("weights_p", self.weights_p)
@@ -76,6 +78,7 @@ class Parameters:
         self.comparator_noise = _finite("comparator_noise", self.comparator_noise)
         self.input_offset = _finite("input_offset", self.input_offset)
         self.input_common_mode = _finite("input_common_mode", self.input_common_mode)
+        self.input_feedthrough = _finite("input_feedthrough", self.input_feedthrough)
         if self.vref <= 0:
             raise ValueError(f"vref {self.vref} V")
         if self.sampled_capacitance <= 0:
@@ -183,7 +186,7 @@ class _Switching:
         return self.vref * self.network.charge_into(change, self.connected)
 
 
-def convert(samples, parameters, noise=True, seed=1, array=None):
+def convert(samples, parameters, noise=True, seed=1, array=None, input_changes=None):
     """Convert differential input samples (V) as the circuit does.
 
     Each top plate samples its input about input_common_mode, with kT/C
@@ -200,8 +203,18 @@ def convert(samples, parameters, noise=True, seed=1, array=None):
     sampled capacitance equals parameters.sampled_capacitance. Restoring the
     bottom plates and the LSB node to VREF while the next sample is tracked
     is not counted.
+
+    input_changes, when given, holds for every sample the change of the
+    differential input (V) from its sampling instant to each of D9 to D0. The
+    open switches pass input_feedthrough of it onto the plates, half to each
+    with opposite signs, for that decision only.
     """
     samples = _samples(samples)
+    changes = np.zeros((samples.size, BITS))
+    if input_changes is not None:
+        changes = np.asarray(input_changes, dtype=float)
+        if changes.shape != (samples.size, BITS) or not np.all(np.isfinite(changes)):
+            raise ValueError(f"input_changes must be {samples.size} x {BITS} finite values")
     generator = np.random.default_rng(seed) if noise else None
     positive, negative = sample(samples, parameters, generator)
     if array is None:
@@ -216,7 +229,8 @@ def convert(samples, parameters, noise=True, seed=1, array=None):
         # decide at this decision's common mode
         common_mode = 0.5 * (positive + negative)
         common_modes[:, decision] = common_mode
-        difference = positive - negative - offset_at(parameters, common_mode)
+        difference = (positive - negative - offset_at(parameters, common_mode)
+                      + parameters.input_feedthrough * changes[:, decision])
         if generator is not None:
             difference = difference + parameters.comparator_noise * generator.standard_normal(samples.size)
         higher = difference > 0

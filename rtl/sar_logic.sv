@@ -29,6 +29,7 @@ module sar_logic (
     logic       frame_end;
     logic       running;
     logic       window;
+    logic [8:0] capture;
     logic [8:0] switched_p;
     logic [8:0] switched_n;
 
@@ -105,6 +106,17 @@ module sar_logic (
         .gated_clock (comp_clk)
     );
 
+    // Select the bit that the next edge decides
+    // The select is registered one cycle ahead, so that comp meets a single
+    // multiplexer before the flops of its bit.
+    always_ff @(posedge logic_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            capture <= '0;
+        else
+            for (int k = 1; k <= 9; k++)
+                capture[k - 1] <= cycle == 4'(10 - k);
+    end
+
     // Capture decisions D9 to D1 as the side that each one switches
     // Each bit has one flop per side, and both start a frame cleared. At the
     // deciding edge exactly one of them rises, so the two commands of a bit
@@ -113,15 +125,11 @@ module sar_logic (
         if (!reset_sync_n) begin
             switched_p <= '0;
             switched_n <= '0;
-        end else if (frame_end) begin
-            switched_p <= '0;
-            switched_n <= '0;
-        end else if (cycle >= 4'd2) begin
-            for (int k = 1; k <= 9; k++)
-                if (cycle == 4'(11 - k)) begin
-                    switched_p[k - 1] <= comp;
-                    switched_n[k - 1] <= !comp;
-                end
+        end else begin
+            for (int k = 0; k < 9; k++) begin
+                switched_p[k] <= capture[k] ? comp : switched_p[k] && !frame_end;
+                switched_n[k] <= capture[k] ? !comp : switched_n[k] && !frame_end;
+            end
         end
     end
 

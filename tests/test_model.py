@@ -258,6 +258,22 @@ def test_input_offset_adds_to_the_sample():
     assert codes.tolist() == [511, 512]
 
 
+@pytest.mark.parametrize("change", [+2.0, -2.0])
+def test_input_feedthrough_moves_later_decisions(change):
+    print(f"an input change of {change:+.0f} V after sampling, passed at 1e-3, moves the MSB transition")
+    parameters = dataclasses.replace(ideal_parameters(), input_feedthrough=1e-3)
+    step = parameters.lsb
+    shift = -1e-3 * change
+    samples = [shift - 0.2 * step, shift + 0.2 * step]
+    changes = np.full((2, converter.BITS), change)
+    codes = converter.convert(samples, parameters, noise=False, input_changes=changes).codes
+    assert codes.tolist() == [511, 512]
+    plain = converter.convert(samples, parameters, noise=False).codes
+    assert plain.tolist() != [511, 512]
+    with pytest.raises(ValueError):
+        converter.convert(samples, parameters, noise=False, input_changes=changes[:, :9])
+
+
 def test_offset_follows_common_mode():
     print("the offset is interpolated in common mode and held flat outside the table")
     parameters = ideal_parameters(offset_common_modes=(0.45, 0.05), offsets=(-5e-3, 5e-3))

@@ -122,13 +122,13 @@ The comparator must hold its offset while the top plates fall from the input com
 
 ## Model spectrum
 
-The model converts a coherent tone near Nyquist at -0.5 dBFS of the measured full scale in fast mode, with the capacitor mismatch, bridge parasitic, comparator offset and noise of each corner and sample. Its worst SNDR is the `model_sndr` row of the results table. The plot gives the spectrum of one such run, and its title names the source (model) and the run.
+The model converts a coherent tone of 2039 cycles in 4096 samples (4.978 MHz at 10 MS/s) at -0.5 dBFS in fast mode. Each run of `model_sndr` takes the model's parameters from block simulations at its own corner and mismatch sample: the weights of both sides and the sampled capacitance from the AC response of the array with its switches and comparator, the comparator's offset at five common modes from 0.45 to 0.015 V from the staged search of `comparator_offset`, and its input noise from `.noise`. The tone's level is set against the full scale that these weights give, and kT/C noise and the comparator's noise are drawn with fixed seeds. Its worst SNDR is the `model_sndr` row of the results table. The plot gives the spectrum of the tt run of mismatch sample 1, and its title names the source (model) and the run.
 
 ![Model spectrum near Nyquist](figures/datasheet_model_spectrum.png)
 
 ## Model linearity
 
-Full DNL and INL records are too long for transistor-level runs, so they come from the model with the parameters of the block runs. The plot gives DNL and INL against output code, and its title names the source (model) and the run.
+Full DNL and INL records are too long for transistor-level runs, so they come from the model with the parameters of the block runs at tt. `make model-linearity` converts a ramp of 64 samples per code, with the weights and comparator offsets of each of 8 mismatch samples and without noise, and takes DNL and INL from the code histogram. The plot gives DNL and INL against output code for mismatch sample 1, and its title names the source (model) and the run.
 
 ![Model DNL and INL](figures/datasheet_model_linearity.png)
 
