@@ -177,6 +177,31 @@ listed in ``signoff/pending``.
      - ``sampler_sfdr`` prints the worst gate-source, gate-drain and
        drain-source voltage of every switch device and names the largest
        (``stress_gate_v``, ``stress_drain_v``).
+   * - A near-Nyquist input keeps moving during the 80 ns of a conversion,
+       and the open switches pass 9e-4 of it to the plates, up to 0.8 LSB at
+       the last decisions. The first model left it out and beat the
+       transistor converter by 1.9 dB on the same 64 words.
+     - costs margin
+     - The model adds the feedthrough, measured in the weight run by the AC
+       response of the plates to the input at 5 MHz, to every decision. Its
+       lead fell to 0.80 dB at tt and 1.02 dB at ff_hot. The rest is open.
+     - ``make converter-sine`` at tt and ff_hot, and ``model_sndr``, which
+       prints ``input_feedthrough``.
+   * - The routed logic missed setup at the slow Liberty corner by 0.58 ns,
+       because ``comp`` and the switch commands share one clock edge and the
+       first SDC gave the comparator its whole 3.5 ns window.
+     - blocks a row
+     - ``comp`` is timed against the 3 ns decision-time limit, the bit select
+       is registered a cycle ahead, the flow repairs against tightened
+       budgets, and the comparator clock is fed from the tree's root through
+       two buffers.
+     - ``logic_flow``, recorded in the note on the slow-corner setup.
+   * - The null measurement's offset lies about 1.5 mV below the offset that
+       the 16-level run implies at ff_hot, so most model codes are one above
+       the transistors' there.
+     - costs margin
+     - None yet. ``model_agreement`` stays within its 1 LSB limit.
+     - ``model_agreement`` at every corner.
 
 Full scale from the null measurement
 ------------------------------------
