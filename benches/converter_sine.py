@@ -12,7 +12,7 @@ from converter_cases import COMMON_MODE, harness  # noqa: E402
 from converter_run import COSIM, run_length, run_ngspice, signoff_inputs  # noqa: E402
 from dc_levels_post import conversions  # noqa: E402
 from model_blocks import block_parameters  # noqa: E402
-from model.converter import BITS, Parameters, convert  # noqa: E402
+from model.converter import Parameters, convert, decision_times  # noqa: E402
 from model.spectrum import coherent_cycles, spectrum_figures, tone_amplitude  # noqa: E402
 from model.waveforms import crossings, read_waveforms  # noqa: E402
 
@@ -29,11 +29,6 @@ LEVEL_DBFS = -0.5
 # falls, where a 4.8 MHz tone moves by up to 15 mV, so the model converts the
 # held plates and not the source level at the TRACK edge.
 HOLD_DELAY = 3e-9
-
-# Each decision integrates about 0.5 ns into its evaluation phase, which
-# begins half a CLK cycle after TRACK falls
-CLOCK_PERIOD = 8.3333e-9
-DECISION_AFTER_TRACK = 4.67e-9
 
 
 def deck(header, netlist, harness_path, amplitude, frequency):
@@ -83,7 +78,7 @@ def held_plates(waves, threshold, hold_delay=HOLD_DELAY):
         if len(edges) == 0:
             continue
         instant = edges[-1] + hold_delay
-        later = edges[-1] + DECISION_AFTER_TRACK + CLOCK_PERIOD * np.arange(BITS)
+        later = edges[-1] + decision_times()
         level = float(np.interp(instant, time, waves["vdiff"]))
         held.append((float(np.interp(instant, time, waves["plate_difference"])),
                      float(np.interp(instant, time, waves["plate_mean"])),

@@ -11,26 +11,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from converter_run import command_environment  # noqa: E402
 from model_blocks import block_parameters  # noqa: E402
-from model.converter import BITS, Parameters, convert  # noqa: E402
+from model.converter import SWITCH_OPENS_AFTER_TRACK, Parameters, convert, decision_times  # noqa: E402
 from model.spectrum import RECORD, SAMPLE_RATE, coherent_cycles, spectrum_figures, tone, tone_amplitude  # noqa: E402
 
 LEVEL_DBFS = -0.5
 TONE_PHASE = 0.3
 
-# The switch opens about 0.6 ns after TRACK falls, and each decision
-# integrates about 0.5 ns into its evaluation phase, which begins half a
-# CLK cycle after TRACK falls
-CLOCK_PERIOD = 8.3333e-9
-FIRST_DECISION = 4.07e-9
-
 # The model's own noise draws, fixed for every run and apart from the
 # simulator's mismatch seed
 NOISE_SEED = 7
-
-
-def decision_instants(bits=BITS, clock=CLOCK_PERIOD):
-    """Time (s) from the sampling instant to the integration of each of D9 to D0."""
-    return FIRST_DECISION + clock * np.arange(bits)
 
 
 def tone_record(parameters, seed=NOISE_SEED, level_dbfs=LEVEL_DBFS, count=RECORD):
@@ -42,7 +31,8 @@ def tone_record(parameters, seed=NOISE_SEED, level_dbfs=LEVEL_DBFS, count=RECORD
     cycles, frequency = coherent_cycles(count)
     amplitude = tone_amplitude(parameters.full_scale, level_dbfs)
     samples = tone(amplitude, cycles, count, TONE_PHASE)
-    instants = np.arange(count)[:, None] / SAMPLE_RATE + decision_instants()[None, :]
+    later_by = decision_times(after=SWITCH_OPENS_AFTER_TRACK)
+    instants = np.arange(count)[:, None] / SAMPLE_RATE + later_by[None, :]
     later = amplitude * np.sin(2 * np.pi * frequency * instants + TONE_PHASE)
     changes = later - samples[:, None]
     return convert(samples, parameters, noise=True, seed=seed, input_changes=changes), cycles, frequency

@@ -9,6 +9,13 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 BITS = 10
 
+# Frame timing: the switch opens about 0.6 ns after TRACK falls, and each
+# decision integrates about 0.5 ns into its evaluation phase, which begins
+# half a CLK cycle after TRACK falls
+CLOCK_PERIOD = 8.3333e-9
+SWITCH_OPENS_AFTER_TRACK = 0.6e-9
+DECISION_AFTER_TRACK = 4.67e-9
+
 
 def _finite(name, value):
     value = float(value)
@@ -153,6 +160,11 @@ def _samples(samples):
     if not np.all(np.isfinite(samples)):
         raise ValueError("samples hold values that are not finite")
     return samples
+
+
+def decision_times(after=0.0):
+    """Time (s) from TRACK falling, less after, to the integration of each of D9 to D0."""
+    return DECISION_AFTER_TRACK - after + CLOCK_PERIOD * np.arange(BITS)
 
 
 def sample(samples, parameters, generator=None):

@@ -530,3 +530,12 @@ def test_worst_keeps_the_sign(values, expected):
     print(f"worst of {values} is {expected}")
     assert linearity.worst(values) == expected
     assert linearity.worst(values[::-1]) == expected
+
+
+def test_decision_times_follow_the_frame():
+    print("decisions integrate 4.67 ns after TRACK falls, then one CLK cycle apart")
+    times = converter.decision_times()
+    assert times.shape == (converter.BITS,)
+    assert times[0] == pytest.approx(4.67e-9)
+    assert np.diff(times) == pytest.approx(np.full(converter.BITS - 1, 8.3333e-9))
+    assert converter.decision_times(after=0.6e-9)[0] == pytest.approx(4.07e-9)
