@@ -80,7 +80,7 @@ The model's parameters come from block runs at the bench's own corner and mismat
 
 `model_sndr` converts 4096 samples of a 4.978 MHz tone at -0.5 dBFS of the full scale that its weights give, at every corner with 8 mismatch samples. `model_agreement` converts the 16 levels of `dc_levels_fast` on the transistors and in the model, at every corner without mismatch, and prints the mean absolute code difference.
 
-On the 64 words of `make converter-sine` (commit 734f344, the transistor converter and the model on the same held plate samples, both without noise and mismatch), the transistors give an SNDR of 59.66 dB at tt and 59.63 dB at ff_hot, and the model 60.45 and 60.64 dB. Before the open switches' input feedthrough (9.0e-4 at tt, 9.9e-4 at ff_hot) was modelled, the model gave 61.59 and 61.86 dB. Its remaining lead of 1.02 dB at ff_hot is above the 1 dB that the model may keep, and it is listed in `signoff/pending`. The model's gain from the AC weights lies 0.6 % below the transistors', which moves single codes by up to 3 LSB near the ends.
+On the 64 words of `make converter-sine` (commit 734f344, the transistor converter with the extracted comparator and switches and the schematic array, and the model on the same held plate samples, both without noise and mismatch), the transistors give an SNDR of 59.66 dB at tt and 59.63 dB at ff_hot, and the model 60.45 and 60.64 dB. Before the open switches' input feedthrough (9.0e-4 at tt, 9.9e-4 at ff_hot) was modelled, the model gave 61.59 and 61.86 dB. Its remaining lead of 1.02 dB at ff_hot is above the 1 dB that the model may keep, and it is listed in `signoff/pending` (note in `doc/notes/model-input-feedthrough.md`). The model's gain from the AC weights lies 0.6 % below the transistors', which moves single codes by up to 3 LSB near the ends.
 
 `make model-linearity` (commit 734f344, the model at tt with the block runs of 8 mismatch samples, a ramp of 64 samples per code and no noise) gives a worst DNL of -0.73 to +0.44 LSB and a worst INL of -0.40 to +0.66 LSB over the 8 samples, with no missing code. The curves of sample 1 are in `doc/datasheet.md`.
 
