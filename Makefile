@@ -83,9 +83,10 @@ converter-cases: $(COSIM_LIB)
 # ---------------------------------------------------------------------------
 # Design runs outside CI
 
-.PHONY: offset-margin crossings model-linearity converter-sine dac-command-runt
+.PHONY: offset-margin crossings model-linearity converter-sine dac-command-runt plate-step \
+	comparator-memory comparator-bias
 
-# Comparator offset change over 30 mismatch samples at ff_hot, with the pair
+# Comparator offset change over 30 mismatch samples at ff_hot and ss_cold, with the pair
 # and the latch alone, and the decision time at ss_cold
 offset-margin:
 	python3 benches/offset_margin.py --terms
@@ -116,6 +117,21 @@ converter-sine: $(COSIM_LIB) layout
 # Array top plates with a 150 ps runt on the other side's command, ss_cold and ff_hot
 dac-command-runt: layout
 	$(call corner_sims,dac_command_runt,build/dac_command_runt,ss_cold ff_hot)
+
+# Comparator memory at every corner, 8 mismatch samples on the extraction
+comparator-memory: layout
+	rm -rf build/comparator_memory
+	signoff sim signoff/telemetry_sar.toml comparator_memory --corner tt,ss_cold,ss_hot,ff_hot --samples 8 \
+		-j $$(nproc) --out build/comparator_memory
+
+# Comparator bias: VBP step per edge, recovery and settling after VDD rises
+comparator-bias: layout
+	rm -rf build/comparator_bias
+	signoff sim signoff/telemetry_sar.toml comparator_bias --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/comparator_bias
+
+# Differential plate step of one comparator cycle with the array held, tt and ff_hot
+plate-step: layout
+	$(call corner_sims,plate_step,build/plate_step,tt ff_hot)
 
 include doc/datasheet.mk
 

@@ -17,7 +17,7 @@ FOLDER = ROOT / "build" / "offset_margin"
 SCHEMATIC = ROOT / "spice" / "sar_comparator.spice"
 
 SAMPLES = 30
-OFFSET_CORNER = "ff_hot"
+OFFSET_CORNERS = ("ff_hot", "ss_cold")
 DELAY_CORNER = "ss_cold"
 
 # Devices that keep their mismatch in each partial run, by instance name
@@ -47,18 +47,20 @@ def keep_mismatch(text, pattern):
     return "\n".join(lines) + "\n"
 
 
-def variant_config(name, schematic):
+def variant_config(folder, name, schematic):
     """A configuration that includes the project's own, with the comparator netlist replaced."""
-    path = FOLDER / f"{name}.toml"
+    path = folder / f"{name}.toml"
     path.write_text(f'include = "{CONFIG.relative_to(ROOT)}"\nname = "offset_margin_{name}"\n\n'
                     f'[[cell]]\nname = "sar_comparator"\nschematic = "{schematic.relative_to(ROOT)}"\n')
     return path
 
 
-def run_sim(config, bench, corner, out, samples=None, jobs=6):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--out", str(out)]
+def run_sim(config, bench, corner, out, samples=None, jobs=2):
+    """One bench at one corner on the schematic, in its own folder."""
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--out", str(out),
+               "--schematic", "-j", str(jobs)]
     if samples:
-        command += ["--samples", str(samples), "-j", str(jobs)]
+        command += ["--samples", str(samples)]
     print(f"offset_margin: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
@@ -101,10 +103,10 @@ def summary(found):
     return rms, worst, changes[worst]
 
 
-def report(name, found):
+def report(name, corner, found):
     rms, worst, change = summary(found)
     cms = ", ".join(f"{cm} mV: {value:+.3f}" for cm, value in offsets_by_cm(found[worst]))
-    print(f"offset_margin: {name}: {len(found)} samples at {OFFSET_CORNER}, rms offset change {rms:.3f} mV, "
+    print(f"offset_margin: {name}: {len(found)} samples at {corner}, rms offset change {rms:.3f} mV, "
           f"worst {change:.3f} mV (sample {worst}; offsets {cms})", flush=True)
     return rms
 
@@ -116,31 +118,43 @@ def main():
                         help="with --terms, a group of its own in place of the pair and latch")
     parser.add_argument("--no-design", action="store_true", help="with --terms, leave out the whole comparator")
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--corners", default=",".join(OFFSET_CORNERS), help="offset corners, with commas between them")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC, help="comparator netlist to judge")
+    parser.add_argument("--out", type=Path, default=FOLDER, help="run folder, one for each worker")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim")
     arguments = parser.parse_args()
     groups = dict(group.split("=", 1) for group in arguments.group) or GROUPS
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    folder = arguments.out.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = arguments.schematic.resolve()
+    corners = [corner for corner in arguments.corners.split(",") if corner]
 
-    # Whole comparator
-    runs = [] if arguments.terms and arguments.no_design else [("design", CONFIG)]
+    # Whole comparator, then each group alone
+    runs = []
+    if not (arguments.terms and arguments.no_design):
+        runs.append(("design", CONFIG if schematic == SCHEMATIC else variant_config(folder, "design", schematic)))
     if arguments.terms:
         for group, pattern in groups.items():
-            schematic = FOLDER / f"sar_comparator_{group}.spice"
-            schematic.write_text(keep_mismatch(SCHEMATIC.read_text(), pattern))
-            runs.append((group, variant_config(group, schematic)))
+            partial = folder / f"sar_comparator_{group}.spice"
+            partial.write_text(keep_mismatch(schematic.read_text(), pattern))
+            runs.append((group, variant_config(folder, group, partial)))
 
     try:
-        for name, config in runs:
-            out = FOLDER / name
-            run_sim(config, "comparator_offset", OFFSET_CORNER, out, arguments.samples)
-            report(name, sample_figures(out, "comparator_offset", OFFSET_CORNER, arguments.samples))
+        for corner in corners:
+            for name, config in runs:
+                out = folder / f"{name}_{corner}"
+                run_sim(config, "comparator_offset", corner, out, arguments.samples, arguments.jobs)
+                report(name, corner, sample_figures(out, "comparator_offset", corner, arguments.samples))
 
         # Decision time at the slow corner
-        out = FOLDER / "delay"
-        run_sim(CONFIG, "comparator_delay", DELAY_CORNER, out)
+        out = folder / "delay"
+        run_sim(runs[0][1], "comparator_delay", DELAY_CORNER, out, jobs=1)
         delay = figures((out / "spec" / "comparator_delay" / DELAY_CORNER / "run.log").read_text())
-        if "decision_time_ns" not in delay:
-            raise RuntimeError("comparator_delay printed no decision_time_ns")
-        print(f"offset_margin: decision time {delay['decision_time_ns']:.3f} ns at {DELAY_CORNER}")
+        for name in ("decision_time_ns", "decision_time_cm_500mv_ns"):
+            if name not in delay:
+                raise RuntimeError(f"comparator_delay printed no {name}")
+        print(f"offset_margin: decision time {delay['decision_time_ns']:.3f} ns at {DELAY_CORNER}, "
+              f"{delay['decision_time_cm_500mv_ns']:.3f} ns at 0.5 V")
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"offset_margin: {error}")
 

@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan was reviewed before design work by reviewers who had no part in it,
 and a second set of cases was found later by reading the plan against the
-specification. Each finding below names the bench or run that covers it. A
+specification. A third review, of the comparator's remedy after the model,
+flow and datasheet had landed, gave the rows from the null measurement's
+offset onward. Each finding below names the bench or run that covers it. A
 bench marked *planned* belongs to a part that is not built yet, and its item is
 listed in ``signoff/pending``.
 
@@ -198,10 +200,70 @@ listed in ``signoff/pending``.
      - ``logic_flow``, recorded in the note on the slow-corner setup.
    * - The null measurement's offset lies about 1.5 mV below the offset that
        the 16-level run implies at ff_hot, so most model codes are one above
-       the transistors' there.
+       the transistors' there, and the model beat the transistors by 1.02 dB
+       on the 64 words of ``make converter-sine``.
      - costs margin
-     - None yet. ``model_agreement`` stays within its 1 LSB limit.
-     - ``model_agreement`` at every corner.
+     - The differential step that one comparator cycle leaves on the floating
+       plates with the array held is under 0.25 uV with the first comparator
+       and under 0.07 uV with the current-source tail (at most 9 decisions of
+       it reach a code), so it explains neither figure and stays out of the
+       model. NULL_OFFSET_RESULT
+     - ``make plate-step`` (``plate_step`` at tt and ff_hot),
+       ``model_agreement`` at every corner and ``make converter-sine``.
+   * - With the clock-switched tail the preamp gain fell 13 % (schematic) to
+       18 % (extraction) from 0.5 to 0.05 V, and the extracted comparator's
+       offset change reached 1.20 mV at ff_hot sample 1 and 1.07 mV at
+       ss_cold sample 1.
+     - blocks a row
+     - Both remedies were tried on the schematic. The current-source tail
+       (ten PMOS on VBP, an rppd-fed diode, 5 pF of MOS capacitance) with
+       8 um / 0.3 um latch inputs gave 0.269 mV rms (worst 0.574 mV) at
+       ff_hot and 0.168 mV rms (worst 0.421 mV) at ss_cold over 30 samples,
+       and 2.32 ns at ss_cold. The second integrating stage gave
+       0.230 mV rms (worst 0.561 mV) at ff_hot over 30 samples at best,
+       0.296 mV rms at ss_cold with an earlier sizing, and 2.62 to 2.73 ns
+       at ss_cold. The current-source tail is drawn, and its extraction's
+       worst change over the 32 runs is 0.549 mV.
+     - ``make offset-margin`` (30 samples at ff_hot and ss_cold),
+       ``comparator_offset`` on the extraction in CI, and the note on the
+       comparator offset margin.
+   * - A current-source tail on 1 pF of VBP remembers the decision before,
+       because each clock edge steps VBP by 10 to 20 mV and the diode needs
+       7 to 13 ns to recover.
+     - costs margin
+     - VBP carries 4.8 to 5.4 pF of thin-oxide PMOS gate. Its step per edge is
+       3.1 to 5.7 mV and its recovery time constant 69 to 90 ns, so it holds
+       its level through a frame, and it settles within 2 mV of its final
+       level 117 to 188 ns after a 1 us VDD ramp. The memory of the decision
+       before is at most 0.025 mV on the extraction.
+     - ``comparator_bias`` (``make comparator-bias``) and
+       ``comparator_memory`` (``make comparator-memory``) at every corner,
+       and the 0.1 mV memory bound of ``comparator_offset`` in CI.
+   * - At ss_cold the current source leaves saturation above about 0.42 V, so
+       the gain still moves over common mode where sample 1 already read
+       1.07 mV.
+     - costs margin
+     - The source leaves saturation near 0.4 V as predicted (30 uA at
+       0.05 V, 20 uA at 0.5 V), but the wider latch inputs trip earlier, and
+       the gain at 0.05 V over the gain at 0.5 V is 0.87 against 0.70 for the
+       first comparator. The 30 samples at ss_cold give 0.168 mV rms, so the
+       second stage was not needed.
+     - ``make offset-margin`` at ss_cold, and ``comparator_offset`` on the
+       extraction at ss_cold (worst 0.488 mV of 8 samples).
+   * - Two decisions 0.2 mV apart came out in the wrong order at 0.5 V in
+       tt sample 2 and ss_hot sample 1, so those offset searches gave no
+       figure.
+     - blocks a row
+     - The first decision after a long reset moved by 0.31 to 0.64 mV,
+       because TAIL and the latch sources SP and SN were driven by no device
+       in reset and crept for as long as it lasted. A keeper on HEAD pins
+       TAIL to the common mode, and SP and SN are reset to VDD. On the
+       extraction the first decision after reset now moves by at most
+       0.056 mV and the memory of the decision before is at most 0.025 mV,
+       and every one of the 32 searches gives a figure.
+     - ``comparator_memory`` (``make comparator-memory``, 8 samples at every
+       corner) and ``comparator_offset`` in CI, recorded in the note on the
+       comparator memory after reset.
 
 Full scale from the null measurement
 ------------------------------------

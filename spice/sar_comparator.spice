@@ -9,13 +9,57 @@ XMCN1 CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XMCP2 CLKI CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN2 CLKI CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* preamp tail
-* Long, so that it limits the pair to about 52 uA at low common mode. At a
-* 0.5 V common mode the pair's own gate-source voltage limits the current
-* instead. The width is set at 0.5 V, ss and -40 C, where a 0.3 um tail dropped
-* enough of the 1.08 V supply to starve the pair and the comparator did not
-* decide within the 4.17 ns phase.
-XMT TAIL CLKB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* preamp tail switch
+* XMTS turns the source on for evaluation. It is wide so that it drops only
+* about 10 mV, because at 0.5 V, 1.08 V and -40 C the pair leaves the switch
+* and the source about 55 mV.
+XMTS HEAD CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* tail current source
+* Ten copies of the bias diode, a 1:10 mirror with W/L = 60 in all. It keeps
+* 90 % of its current down to about 0.15 V across it, and at 0.5 um length
+* the current moves by 8 % at most from 0.5 to -0.05 V common mode at tt.
+XMT1 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT2 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT3 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT4 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT5 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT6 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT7 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT8 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT9 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMT10 TAIL VBP HEAD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* tail keeper
+* Without it HEAD and TAIL float in reset and creep down through the pair for
+* as long as the reset lasts, so the first decision after a long reset saw
+* another start and moved by more than 0.1 mV. XMK passes a few tenths of a uA
+* through the source and the pair, which pins both nodes to the common mode.
+XMK HEAD VBP VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail bias
+XMB VBP VBP VDD VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one source copy
+* 264 um of 0.5 um rppd in eight strips sets about 5 uA at tt
+XRB1 VBP RB1 VSS rppd w=0.5u l=33u
+XRB2 RB1 RB2 VSS rppd w=0.5u l=33u
+XRB3 RB2 RB3 VSS rppd w=0.5u l=33u
+XRB4 RB3 RB4 VSS rppd w=0.5u l=33u
+XRB5 RB4 RB5 VSS rppd w=0.5u l=33u
+XRB6 RB5 RB6 VSS rppd w=0.5u l=33u
+XRB7 RB6 RB7 VSS rppd w=0.5u l=33u
+XRB8 RB7 VSS VSS rppd w=0.5u l=33u
+
+* VBP reservoir
+* Thin-oxide PMOS in inversion against VDD, about 10 fF/um2 at the diode's
+* gate-source voltage, 5 pF with the source gates. The source's gate charge
+* then steps VBP by 3 to 6 mV per clock edge. Fingers 2 um long keep the
+* channel's own RC well under 1 ns.
+XMC1 VDD VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=82u pd=82u
+XMC2 VDD VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=82u pd=82u
+XMC3 VDD VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=82u pd=82u
+XMC4 VDD VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=82u pd=82u
+XMC5 VDD VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=82u pd=82u
+XMC6 VDD VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=82u pd=82u
 
 * input pair
 * About 100 squares at minimum length, so that gm/I stays between 17 and 21
@@ -47,11 +91,18 @@ XMRN DN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 
 * latch inputs
 * Their offset reaches the input divided by the preamp gain, which is lower
-* at low common mode and sets most of the offset change. Wide and 0.2 um long
-* kept that gain within 13 % from 0.5 to 0.05 V at ff_hot, against 20 % at
-* 3 um / 0.3 um of nearly the same area.
-XMLIP SP DP VSS VSS sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.8 um2 for matching
-XMLIN SN DN VSS VSS sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMLIP
+* at low common mode. Wide inputs trip at a lower integration-node voltage,
+* which leaves the pair more headroom at low common mode and flattens that
+* gain, and the larger area cuts their own mismatch.
+XMLIP SP DP VSS VSS sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMLIN SN DN VSS VSS sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XMLIP
+
+* latch source reset
+* SP and SN are otherwise charged in reset only through the cross-coupled
+* NMOS in weak inversion, so their level at the clock rise depended on the
+* reset's length.
+XMSSP SP CLKI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSSN SN CLKI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMSSP
 
 * cross-coupled latch
 * 0.3 um long, because at 0.13 um the kit's length mismatch alone moves a

@@ -1,12 +1,12 @@
 # telemetry_sar
 
-telemetry_sar is a 10-bit differential SAR ADC hard macro for IHP SG13G2. It converts at 10 MS/s in fast mode (MODE high) and at 2.5 MS/s in slow mode (MODE low) from one 120 MHz clock, and serves the power-monitor path of an optical-link transceiver. Each input is sampled by a bootstrapped switch onto the top plates of a split cap_cmim array whose bottom plates rest at VREF. The comparator decides the MSB on the sampled charge alone, and each later decision switches exactly one bottom plate from VREF to ground on the higher side (monotonic switching), so both top plates fall from the 0.45 V input common mode toward ground during a conversion.
+telemetry_sar is a 10-bit differential SAR ADC hard macro for IHP SG13G2. It converts at 10 MS/s in fast mode (MODE high) and at 2.5 MS/s in slow mode (MODE low) from one 120 MHz clock, and serves the power-monitor path of an optical-link transceiver. Each input is sampled by a bootstrapped switch onto the top plates of a split cap_cmim array whose bottom plates rest at VREF. The comparator decides the MSB on the sampled charge alone, and each later decision switches exactly one bottom plate from VREF to ground on the higher side (monotonic switching), so both top plates fall from the 0.45 V input common mode toward ground during a conversion. The comparator's PMOS preamp runs from a current-source tail with a bias of its own, so that its gain, and with it the offset that it refers to the input, holds over that fall.
 
 ```
  VINP --[bootstrap switch]--+-- MSB node P --[16 8 4 2 1]-- bottom drivers P (VREF / VSS)
                             |        | bridge
                             |     LSB node P --[8 4 2 1 + dummy]-- bottom drivers P
-                            +--> comparator (PMOS preamp, latch, SR latch) --> sar_logic --> DOUT[9:0], DVALID
+                            +--> comparator (biased PMOS preamp, latch, SR latch) --> sar_logic --> DOUT[9:0], DVALID
                             +--> (the same for VINN)                              ^  CLK, RST_N, MODE
 ```
 
@@ -80,7 +80,7 @@ The model's parameters come from block runs at the bench's own corner and mismat
 
 `model_sndr` converts 4096 samples of a 4.978 MHz tone at -0.5 dBFS of the full scale that its weights give, at every corner with 8 mismatch samples. `model_agreement` converts the 16 levels of `dc_levels_fast` on the transistors and in the model, at every corner without mismatch, and prints the mean absolute code difference.
 
-On the 64 words of `make converter-sine` (commit 734f344, the transistor converter with the extracted comparator and switches and the schematic array, and the model on the same held plate samples, both without noise and mismatch), the transistors give an SNDR of 59.66 dB at tt and 59.63 dB at ff_hot, and the model 60.45 and 60.64 dB. Before the open switches' input feedthrough (9.0e-4 at tt, 9.9e-4 at ff_hot) was modelled, the model gave 61.59 and 61.86 dB. Its remaining lead of 1.02 dB at ff_hot is above the 1 dB that the model may keep, and it is listed in `signoff/pending` (note in `doc/notes/model-input-feedthrough.md`). The model's gain from the AC weights lies 0.6 % below the transistors', which moves single codes by up to 3 LSB near the ends.
+On the 64 words of `make converter-sine` (the transistor converter with the extracted comparator and switches and the schematic array, and the model on the same held plate samples, both without noise and mismatch, on the circuits of the commit that drew the current-source tail), the transistors give an SNDR of 61.33 dB at tt and 61.57 dB at ff_hot, and the model 61.05 and 60.63 dB, 0.28 and 0.94 dB below them. Without the open switches' input feedthrough (9.0e-4 at tt, 1.0e-3 at ff_hot) the model gives 61.93 and 61.75 dB. With the first comparator (commit 734f344) the transistors gave 59.66 and 59.63 dB and the model led them by 0.80 and 1.02 dB. That comparator's first decision after the two tracking cycles of each frame moved by up to 0.6 mV against its later ones, an error that the model does not hold, which is a likely cause of the transistors' lower figure then but was not verified. The model now stays within 1 dB of the transistors at both corners. The differential step that one comparator cycle leaves on the floating plates with the array held is under 0.07 uV (`make plate-step`), so it stays out of the model. The model's gain from the AC weights lies 0.6 % below the transistors', which moves single codes by up to 3 LSB near the ends.
 
 `make model-linearity` (commit 734f344, the model at tt with the block runs of 8 mismatch samples, a ramp of 64 samples per code and no noise) gives a worst DNL of -0.73 to +0.44 LSB and a worst INL of -0.40 to +0.66 LSB over the 8 samples, with no missing code. The curves of sample 1 are in `doc/datasheet.md`.
 
@@ -94,7 +94,7 @@ In the CI run of commit 293b9c5 the routed block has 52 flops, 2 latches and 285
 
 | Cell | Size | Area | Matching | Sign-off |
 |---|---|---|---|---|
-| `sar_comparator` | 14.40 x 24.10 um | 347.0 um2 | input pair as sixteen 1.63 um fingers in one row of two-finger units (P N N P N P P N), each unit with its own inner drain strip, so DP and DN have equal diffusion and edge; latch, resets and buffers mirrored about the same axis; clocks on the axis or mirrored about it | `signoff/sar_comparator.toml` |
+| `sar_comparator` | 50.00 x 27.90 um | 1395.0 um2 | input pair as sixteen 1.63 um fingers in one row of two-finger units (P N N P N P P N), each unit with its own inner drain strip, so DP and DN have equal diffusion and edge; latch, resets and buffers mirrored about the same axis; clocks on the axis or mirrored about it; tail source and switch in one row under the pair; bias diode, rppd chain and the 5 pF VBP reservoir in a block of their own beside the core | `signoff/sar_comparator.toml` |
 | `sar_bootstrap_switch` | 26.46 x 17.00 um | 449.8 um2 | sampling device beside the VOUT pin; boost capacitor as one 14 x 14 um cap_cmim; the BOOST well of MCHARGE and MTOP apart from the VDD well | `signoff/sar_bootstrap_switch.toml` |
 
 `make layout` runs each script in Magic and writes `build/layout/CELL.gds`. No GDS is committed. Each cell's configuration (kind analog) includes the locked limits of its name and holds DRC in the kit's KLayout deck, LVS against the schematic and one row on the extracted cell. The switch's bench loads it with the schematic array and comparator, which are judged in `signoff/telemetry_sar.toml`. `layout/net_balance.py` prints the extracted capacitance of INP/INN, DP/DN and LP/LN, which must agree within 0.3 fF, and fails on a clock that couples unequally to a pair. `layout/kit_rules.py` measures two of the kit's rules on both cells with KLayout's Python module: the distance from every point of an N+ area outside an n-well to the nearest substrate tie (LU.b, at most 20 um) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `make test` runs both. `make layout-plots` redraws the pictures below from the GDS with `layout/plot_cells.py`.
@@ -125,7 +125,10 @@ These runs stay outside CI, and their last results are recorded:
 |---|---|---|
 | `make converter-cases` | the converter at zero differential input, at input common modes of 0.42 and 0.48 V, the first word after reset at the hot corners, and the 16 levels with 3 fixed mismatch seeds at tt, ss_cold and ff_hot | `doc/converter_cases.md` |
 | `make crossings` | the shortest bench of each block at the corner crossings that the specification's ranges allow | `doc/crossings.md` |
-| `make offset-margin` | the comparator's offset change over 30 mismatch samples at ff_hot, with the pair and the latch alone, and its decision time at ss_cold | `doc/notes/comparator-offset-margin.md` |
+| `make offset-margin` | the comparator's offset change over 30 mismatch samples on the schematic at ff_hot and ss_cold, with the pair and the latch alone, and its decision time at ss_cold | `doc/notes/comparator-offset-margin.md` |
+| `make comparator-memory` | the memory of the extracted comparator, of the decision before and after a long reset, at every common mode of the offset search, 8 mismatch samples at every corner | `doc/notes/comparator-memory-after-reset.md` |
+| `make comparator-bias` | VBP's step per clock edge, its recovery and its settling after VDD rises, and the bias current, at every corner | `doc/datasheet.md`, power-up |
+| `make plate-step` | the differential step that one comparator cycle leaves on the floating plates with the array held, tt and ff_hot | `doc/design_review.rst` |
 | `make converter-sine` | 64 words of a near-Nyquist tone on the transistor converter at tt and ff_hot, and the model on the same held samples | this README, model section |
 | `make model-linearity` | the model's DNL and INL over every code at tt, 8 mismatch samples | this README, model section, and `doc/datasheet.md` |
 | `make dac-command-runt` | the array plates with a 150 ps runt on the other side's command, ss_cold and ff_hot | `doc/notes/dac-command-glitch.md` |

@@ -1,55 +1,58 @@
-# Comparator offset change over 30 mismatch samples
+# Comparator offset change over common mode
 
-The first comparator held the locked offset-change row on its eight fixed-seed samples (0.958 mV worst at ff_hot), but 30 samples at ff_hot showed an rms offset change of 0.844 mV and a worst sample of 2.14 mV. The extracted netlist draws its mismatch afresh on other devices, so eight new draws would often have missed the 1 mV limit. The design target for the margin is an rms change of at most 0.35 mV over 30 samples at ff_hot, with the decision time at ss_cold at most 2.6 ns.
+The comparator's offset must hold while the top plates fall from 0.5 V toward ground. The first comparator, with a tail switched by the clock's full swing, missed the 1 mV limit on its extraction (1.202 mV at ff_hot sample 1, 1.068 mV at ss_cold sample 1). Its tail was saturated only at the lowest common modes, so the pair's current, its gm/I and the preamp gain moved by 13 % (schematic) to 18 % (extraction) from 0.5 to 0.05 V, and the latch offset reached the input through that changing gain. The comparator now has a current-source tail with its own bias, and the extracted comparator's worst change over the 32 runs of the row is 0.549 mV.
 
-## Which term moves with common mode
+## First comparator
 
-`make offset-margin` runs `comparator_offset` over 30 samples at ff_hot three times: with the whole comparator's mismatch, with mismatch on the input pair alone, and with mismatch on the latch alone (every other MOS gets `mm_ok=0`). `python3 benches/offset_margin.py --terms --group NAME=PATTERN` splits the latch further.
+`make offset-margin` runs `comparator_offset` over 30 samples on the schematic with the whole comparator's mismatch, and with `--terms` again with mismatch on the input pair alone and on the latch alone (every other MOS gets `mm_ok=0`). On the first comparator at ff_hot the pair set the offset itself (5.9 mV sigma, almost all from the kit's 2 nm length mismatch per instance) and the latch set its change (0.906 mV rms of 0.844 mV in all).
 
-| Run (first comparator) | Offset sigma at 0.5 V | Rms offset change | Worst change |
+| Attempt on the first comparator | Rms change, ff_hot | Worst change | Decision time, ss_cold |
 |---|---|---|---|
-| whole comparator | 5.88 mV | 0.844 mV | 2.136 mV |
-| input pair alone | 5.94 mV | 0.304 mV | 0.842 mV |
-| latch alone | 2.12 mV | 0.906 mV | 2.362 mV |
+| first comparator | 0.844 mV | 2.136 mV | 2.395 ns |
+| pair as eight 1.625 um fingers a side, latch devices 0.3 um long | 0.417 mV | 0.934 mV | 2.319 ns |
+| the same with the tail 1 um long | 0.340 mV | 0.604 mV | 3.418 ns |
+| latch inputs 4 um / 0.2 um, cross-coupled NMOS 0.75 um / 0.3 um (drawn) | 0.368 mV | 0.787 mV | 2.444 ns |
+| the same with the tail 0.55 um long, cross-coupled NMOS 1 um / 0.4 um | 0.366 mV | 0.830 mV | 2.597 ns |
 
-The pair set the offset itself, and nearly all of it came from the kit's length mismatch, which is 2 nm per instance whatever the device's size. At 0.13 um that alone moves a weak-inversion threshold by about 1.5 mV. The latch set the change. Its offset reaches the input divided by the preamp gain, and that gain was about 20 % lower at 0.05 V than at 0.5 V, because the pair carries more current at low common mode and leaves weak inversion. The worst sample's offset went from 9.65 mV at 0.5 V to 11.79 mV at 0.05 V.
+Six more attempts on the drawn cell's extraction (latch PMOS width, cross-coupled NMOS size, tail length) reached 1.056 mV on ff_hot sample 1 at best. A longer tail flattens the gain but starves the pair at 0.5 V, 1.08 V and -40 C, so the topology had to change.
 
-## Attempts
+## Two remedies
 
-| Attempt | Change | Rms change | Worst change | Decision time at ss_cold |
-|---|---|---|---|---|
-| 0 | first comparator | 0.844 mV | 2.136 mV | 2.395 ns |
-| 1 | pair as eight 1.625 um fingers a side; latch inputs 3 um / 0.3 um, cross-coupled NMOS 1.5 um / 0.3 um, latch PMOS 1 um / 0.3 um | 0.417 mV | 0.934 mV | 2.319 ns |
-| 2 | attempt 1 with the tail 1 um long | 0.340 mV | 0.604 mV | 3.418 ns |
-| 3 | attempt 1 with latch inputs 4 um / 0.2 um and cross-coupled NMOS 0.75 um / 0.3 um | 0.368 mV | 0.787 mV | 2.444 ns |
-| 4 | attempt 3 with the tail 0.55 um long and cross-coupled NMOS 1 um / 0.4 um | 0.366 mV | 0.830 mV | 2.597 ns |
+Both remedies were tried on the schematic and judged on 30 samples at ff_hot and at ss_cold (design target: rms change at most 0.25 mV and worst under 0.7 mV at each), on the decision time at ss_cold and 0.5 V (design target 2.8 ns) and on the noise at ff_hot.
 
-A longer tail limits the pair's current at low common mode and flattens the gain, but at 0.5 V, 1.08 V and -40 C the tail's drop also starves the pair, so attempt 2 missed the decision time. The latch geometry moves the gain's common-mode dependence as well. At nearly the same area, wide and short latch inputs kept it within 13 % (ratio of the gains at 0.05 and 0.5 V, 0.868 against 0.803 for attempt 1), and a lighter cross-coupled pair helped a little more. Tying the pair's n-well to its source made the gain about three times as dependent on common mode (ratio 0.435), because the body effect is what holds back the pair's current at low common mode.
+**Current-source tail.** Ten 3 um / 0.5 um PMOS on VBP (W/L = 60 in all, saturated down to about 0.12 V) set the pair's current, and an 8 um / 0.13 um switch on CLKB between them and VDD turns them on for evaluation. VBP comes from a 3 um / 0.5 um diode fed from VSS through eight 0.5 x 33 um rppd strips (5.8 uA at tt with the keeper) and is held by 480 um2 of thin-oxide PMOS gate (4.8 to 5.4 pF). At a fixed current the pair's gm/I moves only through its slope factor.
 
-With mismatch on one group of attempt 3 at a time, the rms change is 0.165 mV for the pair, 0.351 mV for the latch inputs and 0.164 mV for the cross-coupled NMOS.
+| Attempt | Change | ff_hot rms / worst | ss_cold rms / worst | Decision time, ss_cold | Noise, ff_hot |
+|---|---|---|---|---|---|
+| 1 | current-source tail, bias and reservoir | 0.401 / 0.574 mV (8 samples) | 0.260 / 0.427 mV (8) | 1.901 ns | 0.328 mV |
+| 2 | attempt 1 with latch inputs 8 um / 0.3 um | 0.175 / 0.360 mV (30) | 0.136 / 0.281 mV (29 of 30) | 2.163 ns | 0.320 mV |
+| 3 | attempt 1 with the switch between the source and TAIL | 0.331 / 0.574 mV (8) | 0.231 / 0.391 mV (8) | 1.994 ns | 0.477 mV |
+| 4 | attempt 2 with the keeper XMK and the SP and SN resets (kept) | 0.269 / 0.574 mV (30) | 0.168 / 0.421 mV (30) | 2.321 ns | 0.312 mV |
 
-## The extracted comparator
+Wider latch inputs trip at a lower integration-node voltage (0.28 V against 0.37 V at ff_hot and 0.05 V), which leaves the pair more headroom at low common mode, and their larger area cuts their own mismatch. Moving the switch below the source halves VBP's step per edge, but the charge that it then dumps from the source's drain into TAIL at each evaluation depends on common mode. Attempt 2 left one of 60 searches without a figure and its first decision after a long reset moved, which attempt 4 mends at the cost of about a fifth of the change (note on the comparator memory after reset). With attempt 4 the gain at 0.05 V over the gain at 0.5 V is 0.95 at tt, 0.91 at ff_hot and 0.87 at ss_cold, against 0.79, 0.87 and 0.70 for the first comparator. At ss_cold the source leaves saturation near 0.4 V, and its current falls from 30 uA at 0.05 V to 20 uA at 0.5 V, but the gain still moves half as much as before.
 
-The extraction of the drawn comparator has its own device list, so the locked row's eight samples are eight new draws. At ff_hot the offset change of those eight samples is 0.07 to 1.20 mV, with an rms of 0.57 mV, and sample 1 misses the 1 mV limit. The offset search at ff_hot without mismatch, with a 5 mV source in series with the gate of one latch input, gives a gain ratio of 0.819 on the extraction against 0.868 on the schematic. The wiring adds about 4.6 fF to each latch node (LP, LN), and added latch-node capacitance makes the gain at low common mode fall further.
+**Second integrating stage.** The clock-switched tail stays, and an NMOS stage integrates the preamp's nodes DP and DN into EP and EN, which drive the latch inputs: four 1.2 to 1.4 um / 0.75 um fingers a side under a 1 um / 0.13 um cascode, EP and EN reset to VDD. The idea is that the preamp's common-mode-dependent gain is followed by a second gain that does not depend on the input common mode, so the latch's offset is divided by more. About forty sizings were screened on 8 samples at ff_hot or ss_cold (rms change 0.20 to 0.32 mV, decision time at ss_cold 2.19 to 3.13 ns), and two went on to 30 samples:
 
-Sample 1 was split into its parts by replacing the mismatch of every device outside a group with a dummy device that takes the same random draws, so that the group keeps exactly the draws of the whole sample. The latch inputs alone give 0.72 mV of change, the cross-coupled NMOS alone 0.51 mV and the input pair 0.07 mV. Every other group stays under 0.03 mV.
+| Attempt | ff_hot rms / worst | ss_cold rms / worst | Decision time, ss_cold |
+|---|---|---|---|
+| stage of four 1.2 um / 0.75 um fingers, latch inputs 2 um / 0.2 um | 0.312 / 0.793 mV | 0.296 / 0.586 mV | 2.617 ns |
+| four 1.4 um / 0.75 um fingers, latch inputs 3 um / 0.2 um, clock buffer doubled | 0.230 / 0.561 mV | not finished | 2.732 ns |
 
-| Attempt on the extraction | Offset change of sample 1 at ff_hot |
-|---|---|
-| drawn comparator | 1.202 mV |
-| latch PMOS 0.5 um wide | 1.178 mV |
-| cross-coupled NMOS 1.5 um / 0.3 um | 1.178 mV |
-| cross-coupled NMOS 1.5 um / 0.3 um and latch PMOS 0.5 um | 1.129 mV |
-| cross-coupled NMOS 2 um / 0.4 um | 1.215 mV |
-| cross-coupled NMOS 1.5 um / 0.3 um and tail 0.55 um long | 1.056 mV |
-| tail 0.6 um long | no figure, the decisions at 0.5 V overlapped by 0.2 mV (memory) |
+Runs with mismatch on one part at a time showed why it gains little: the preamp's own change stays (0.09 to 0.19 mV rms, since its gain still follows the pair's current), and the second stage adds its own (0.13 to 0.23 mV rms), because its input common mode, the level that DP and DN reach when it decides, also moves with the input common mode. The run that held these attempts was stopped before its ss_cold search of the second sizing finished and before it wrote its own summary; the figures above are read from its logs.
 
-In the whole sign-off run, 4 of the 32 runs of the extracted comparator give no figure. At 0.5 V in tt sample 2 and ss_hot sample 1, two decisions 0.2 mV apart come out in the wrong order, which is more memory than the search's 0.1 mV bound, and at ss_cold in samples 3 and 7 a probe within microvolts of the threshold does not resolve within the evaluation phase. The schematic showed neither, and the memory at 0.5 V also appeared with the 0.6 um tail in the table above.
+## Choice
 
-No change of the latch alone brings the sample under 1 mV, and a longer tail that would costs the decision-time margin at ss_cold (2.90 ns on the extraction with a 0.6 um tail, against the 3 ns limit) and brings back memory at 0.5 V. The drawn comparator is kept as it is, and the row is listed in `signoff/pending` with this figure.
+The current-source tail is drawn. It meets both design targets at ss_cold and the worst-case target at ff_hot, and it decides 0.3 to 0.4 ns sooner at ss_cold than either second-stage sizing that ran 30 samples. The second stage's best sizing met the rms target at ff_hot (0.230 mV) where the tail misses it, but its ss_cold search did not finish, its earlier sizing missed the rms target at ss_cold (0.296 mV), and it keeps the tail whose current moves with common mode. The tail's rms change at ff_hot (0.269 mV) misses the 0.25 mV design target by 8 %, which is listed in `signoff/pending`. Its cost is area (the cell grew from 347 to 1395 um2, most of it the reservoir) and 5.8 uW of static bias power at tt, in both modes.
 
-## Result
+## Extracted comparator
 
-Attempt 3 is kept. Its rms change of 0.368 mV misses the 0.35 mV target by 5 %, and no sample of the 30 exceeds 0.79 mV against the specification's 1 mV limit on the schematic. Attempt 4 gave the same spread for 0.15 ns more decision time. The miss is listed in `signoff/pending`. The remaining lever is the latch-input area, which costs decision time at ss_cold at about the rate that it saves offset change.
+`comparator_offset` on the extraction at every corner, 8 fixed-seed samples each, gives a figure in all 32 runs:
 
-Source: schematic, and extracted layout where the section says so. The whole-comparator figures come from `make offset-margin` (`benches/offset_margin.py`), the group figures from its `--terms` runs, and the gain ratios from an offset search at ff_hot without mismatch with a 5 mV source in series with the gate of XMLIP, a design deck that is not committed. The extracted figures come from `signoff sim signoff/telemetry_sar.toml comparator_offset --corner ff_hot`, and the attempts and the split of sample 1 from the same search on edited copies of the extracted netlist with that sample's seed, design runs that are not committed.
+| Corner | Worst change | Decision time at 1 mV | Noise |
+|---|---|---|---|
+| tt | 0.440 mV | 1.315 ns | 0.253 mV |
+| ss_cold | 0.488 mV | 2.458 ns | 0.188 mV |
+| ss_hot | 0.403 mV | 1.980 ns | 0.277 mV |
+| ff_hot | 0.549 mV | 0.926 ns | 0.312 mV |
+
+Source: schematic for the attempts, extracted layout for the last table. The attempt figures come from `python3 benches/offset_margin.py` on candidate netlists (`--schematic`, `--samples 8` or 30), the gain ratios from an offset search without mismatch with a 5 mV source in series with the gate of XMLIP, and the last table from `signoff sim signoff/telemetry_sar.toml comparator_offset comparator_delay comparator_noise` at the four corners, design runs outside CI on the circuits of the commit that drew the current-source tail.
