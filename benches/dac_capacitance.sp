@@ -1,6 +1,12 @@
 dac_capacitance
 .include $ROOT/spice/sar_analog.spice
 
+* The top plates and the bridge nodes float while the switches are open, so
+* the operating point of the AC step has no DC path there. With the comparator's
+* tail bias it failed at tt. 1 TOhm from every node to ground gives them one;
+* it draws under 1 pA, which moves a plate's 700 fC by about 1e-7 in 50 ns.
+.options rshunt=1e12
+
 * supplies
 VVDD vdd 0 {vdd}
 VVREF vref 0 {vref}
