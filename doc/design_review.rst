@@ -207,7 +207,13 @@ listed in ``signoff/pending``.
        plates with the array held is under 0.25 uV with the first comparator
        and under 0.07 uV with the current-source tail (at most 9 decisions of
        it reach a code), so it explains neither figure and stays out of the
-       model. NULL_OFFSET_RESULT
+       model. With the current-source tail the null measurement gives
+       -1.478 mV at ff_hot against the -0.21 mV that the transistors' 16
+       codes imply (0.2 to 0.3 mV apart at the other corners), and
+       ``model_agreement`` reads 0.75 LSB there. The comparator's memory,
+       under 0.06 mV after any reset, does not explain it either, so the
+       gap's cause stays open. On ``make converter-sine`` the model now
+       lies 0.28 dB (tt) and 0.94 dB (ff_hot) below the transistors.
      - ``make plate-step`` (``plate_step`` at tt and ff_hot),
        ``model_agreement`` at every corner and ``make converter-sine``.
    * - With the clock-switched tail the preamp gain fell 13 % (schematic) to
