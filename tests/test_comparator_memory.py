@@ -1,8 +1,5 @@
 """Comparator memory searches"""
-import os
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
@@ -240,10 +237,9 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
     assert "ngspice" in capsys.readouterr().err
 
 
-def test_missing_environment_fails():
+def test_missing_environment_fails(outside_signoff):
     print("the bench run outside signoff must fail")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
+    result = outside_signoff(SCRIPT)
     assert result.returncode != 0
     assert "memory_cm_500mv_mv" not in result.stdout
 

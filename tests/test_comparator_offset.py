@@ -1,8 +1,5 @@
 """Comparator offset search"""
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -184,9 +181,8 @@ def test_deck_steps_inputs_in_reset_phase():
     assert float(values[-1]) == pytest.approx(1e-3)
 
 
-def test_missing_environment_fails():
+def test_missing_environment_fails(outside_signoff):
     print("the bench run outside signoff must fail")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
+    result = outside_signoff(SCRIPT)
     assert result.returncode != 0
     assert "offset_change_mv" not in result.stdout

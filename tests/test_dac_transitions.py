@@ -1,7 +1,4 @@
 """Array transitions by null measurement"""
-import os
-import subprocess
-import sys
 
 import pytest
 
@@ -83,9 +80,8 @@ def test_deck_applies_the_pattern_in_hold_only():
     assert "set num_threads=1" in text
 
 
-def test_missing_environment_fails():
+def test_missing_environment_fails(outside_signoff):
     print("the bench run outside signoff must fail")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, bench.__file__], env=environment, capture_output=True, text=True)
+    result = outside_signoff(bench.__file__)
     assert result.returncode != 0
     assert "full_scale_vpp" not in result.stdout
