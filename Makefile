@@ -126,8 +126,7 @@ comparator-memory: layout
 
 # Comparator bias: VBP step per edge, recovery and settling after VDD rises
 comparator-bias: layout
-	rm -rf build/comparator_bias
-	signoff sim signoff/telemetry_sar.toml comparator_bias --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/comparator_bias
+	$(call corner_sims,comparator_bias,build/comparator_bias,tt ss_cold ss_hot ff_hot)
 
 # Differential plate step of one comparator cycle with the array held, tt and ff_hot
 plate-step: layout

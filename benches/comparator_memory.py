@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from comparator_offset import (DESIGN_CMS, LOCKED_CMS, MEMORY_LIMIT, SEARCH_RANGE,  # noqa: E402
-                               bracket_from_record, cm_label, deck, decision_control, decisions, first_probes,
-                               inner_probes, simulate)
+                               bracket_from_record, cm_label, deck, decided, decision_control, decisions,
+                               first_probes, inner_probes, simulate)
 from converter_run import command_environment, run_ngspice  # noqa: E402
 from model.waveforms import read_waveforms  # noqa: E402
 
@@ -43,13 +43,6 @@ RESET_RESOLUTION = 25e-6
 CONDITIONS = {"high": 1, "low": -1}
 
 
-def split(record):
-    """Levels decided low and levels decided high."""
-    lows = [level for level, decision in record if decision is not None and not decision]
-    highs = [level for level, decision in record if decision is not None and decision]
-    return lows, highs
-
-
 def threshold(record):
     """Middle of the interval in which a record's decisions turn from low to high, and its half width."""
     low, high = bracket_from_record(record)
@@ -58,7 +51,7 @@ def threshold(record):
 
 def width(record):
     """Width of the interval in which a record turns, infinite while it has no turn."""
-    lows, highs = split(record)
+    lows, highs = decided(record)
     if not lows or not highs:
         return float("inf")
     low, high = bracket_from_record(record)
@@ -67,7 +60,7 @@ def width(record):
 
 def next_level(record, start, reach=GUARD, step=RESOLUTION):
     """Next probe of a one-probe search: the middle of the interval, or a step outside it."""
-    lows, highs = split(record)
+    lows, highs = decided(record)
 
     # Step to either side in turn while every probe stayed undecided, because
     # such a probe sits within microvolts of the threshold
@@ -185,6 +178,16 @@ def reset_search(header, netlist, folder, steady, stages=RESET_STAGES):
     return records
 
 
+def searches(header, netlist, folder):
+    """Records of the shared, conditioned and after-reset searches, in that order."""
+    shared = shared_search(header, netlist, folder)
+    conditioned = conditioned_search(header, netlist, folder, shared)
+    steady = {cm: 0.5 * (threshold(conditioned[(cm, "high")])[0] + threshold(conditioned[(cm, "low")])[0])
+              for cm in shared}
+    after_reset = reset_search(header, netlist, folder, steady)
+    return {"shared": shared, "conditioned": conditioned, "reset": after_reset}
+
+
 def memories(conditioned, after_reset):
     """Memory and half width at each common mode: after high less after low, and after reset less steady."""
     result = {}
@@ -221,13 +224,9 @@ def main():
     header, netlist, folder = command_environment("comparator_memory")
 
     try:
-        shared = shared_search(header, netlist, folder)
-        conditioned = conditioned_search(header, netlist, folder, shared)
-        steady = {cm: 0.5 * (threshold(conditioned[(cm, "high")])[0] + threshold(conditioned[(cm, "low")])[0])
-                  for cm in CMS}
-        after_reset = reset_search(header, netlist, folder, steady)
-        write_records(folder / "records.txt", {"shared": shared, "conditioned": conditioned, "reset": after_reset})
-        found = memories(conditioned, after_reset)
+        records = searches(header, netlist, folder)
+        write_records(folder / "records.txt", records)
+        found = memories(records["conditioned"], records["reset"])
     except (ValueError, RuntimeError, OSError) as error:
         print(f"comparator_memory: {error}", file=sys.stderr)
         return 1

@@ -53,6 +53,13 @@ def inner_probes(bracket, count=PROBES):
     return [low + step * (index + 1) for index in range(count)]
 
 
+def decided(record):
+    """Levels decided low and levels decided high, undecided probes left out."""
+    lows = [level for level, decision in record if decision is not None and not decision]
+    highs = [level for level, decision in record if decision is not None and decision]
+    return lows, highs
+
+
 def bracket_from_record(record, memory_limit=MEMORY_LIMIT):
     """Interval in which the decisions change from low to high.
 
@@ -65,8 +72,7 @@ def bracket_from_record(record, memory_limit=MEMORY_LIMIT):
     """
     if not record:
         raise ValueError("empty decision record")
-    lows = [level for level, decision in record if decision is not None and not decision]
-    highs = [level for level, decision in record if decision is not None and decision]
+    lows, highs = decided(record)
     if not lows:
         raise ValueError(f"every decision high down to {min(highs) * 1e3:.3f} mV: offset below the search range")
     if not highs:

@@ -130,9 +130,8 @@ def main():
     corners = [corner for corner in arguments.corners.split(",") if corner]
 
     # Whole comparator, then each group alone
-    runs = []
-    if not (arguments.terms and arguments.no_design):
-        runs.append(("design", CONFIG if schematic == SCHEMATIC else variant_config(folder, "design", schematic)))
+    design = CONFIG if schematic == SCHEMATIC else variant_config(folder, "design", schematic)
+    runs = [] if arguments.terms and arguments.no_design else [("design", design)]
     if arguments.terms:
         for group, pattern in groups.items():
             partial = folder / f"sar_comparator_{group}.spice"
@@ -148,7 +147,7 @@ def main():
 
         # Decision time at the slow corner
         out = folder / "delay"
-        run_sim(runs[0][1], "comparator_delay", DELAY_CORNER, out, jobs=1)
+        run_sim(design, "comparator_delay", DELAY_CORNER, out, jobs=1)
         delay = figures((out / "spec" / "comparator_delay" / DELAY_CORNER / "run.log").read_text())
         for name in ("decision_time_ns", "decision_time_cm_500mv_ns"):
             if name not in delay:

@@ -44,12 +44,8 @@ def measure(comparator, monkeypatch):
     """Every search of the bench against a comparator model in place of ngspice."""
     monkeypatch.setattr(bench, "simulate", comparator.simulate)
     monkeypatch.setattr(bench, "first_decisions", comparator.first_decisions)
-    shared = bench.shared_search("header", "netlist", pathlib.Path("."))
-    conditioned = bench.conditioned_search("header", "netlist", pathlib.Path("."), shared)
-    steady = {cm: 0.5 * (bench.threshold(conditioned[(cm, "high")])[0] + bench.threshold(conditioned[(cm, "low")])[0])
-              for cm in bench.CMS}
-    after_reset = bench.reset_search("header", "netlist", pathlib.Path("."), steady)
-    return bench.memories(conditioned, after_reset)
+    records = bench.searches("header", "netlist", pathlib.Path("."))
+    return bench.memories(records["conditioned"], records["reset"])
 
 
 @pytest.mark.parametrize("memory", [0.04e-3, -0.04e-3, 0.2e-3, -0.3e-3])
