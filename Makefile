@@ -70,6 +70,8 @@ kit-rules: layout
 # Converter runs
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONVERTER_CONFIG := signoff/telemetry_sar.toml
+CELL_CONFIGS    := $(filter-out $(CONVERTER_CONFIG),$(SIGNOFF_CONFIGS))
 CONVERTER_RUN   := build/signoff/telemetry_sar.sim.dc_levels_fast/spec/dc_levels_fast/tt
 
 # Convert the 16 fast-mode levels at typical and print the codes
@@ -144,7 +146,19 @@ test: $(COSIM_LIB) layout
 	python3 layout/net_balance.py
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "test: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/test
+	@status=0; cells=""; \
+	for config in $(CELL_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "test: signoff run $$config, beside the converter, log in build/test/$$name.log"; \
+		signoff run $$config > build/test/$$name.log 2>&1 & \
+		cells="$$cells $$!:$$name"; \
+	done; \
+	echo "test: signoff run $(CONVERTER_CONFIG)"; \
+	signoff run $(CONVERTER_CONFIG) || status=1; \
+	for cell in $$cells; do \
+		wait $${cell%%:*} || status=1; \
+		echo "test: signoff run signoff/$${cell#*:}.toml"; \
+		cat build/test/$${cell#*:}.log; \
+	done; \
+	exit $$status
