@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Comparator offset over input common mode"""
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +34,8 @@ RISE_START = 4.165e-9
 SAMPLE_AFTER_RISE = 3.9e-9
 STEP_AFTER_RISE = 4.3e-9
 EDGE = 0.1e-9
+
+PRINT_LOCK = threading.Lock()
 
 
 def cm_label(cm):
@@ -204,35 +208,65 @@ def simulate(name, header, netlist, cycles, folder):
     return decisions(read_waveforms(folder / f"{name}.txt"), len(cycles))
 
 
-def search(header, netlist, folder, cms):
-    """Staged search of the offset at every common mode in one transient per stage.
+def stage_chain(header, netlist, folder, cm, stop=None):
+    """Staged search at one common mode, one transient per stage in its own folder.
+
+    Returns the record and, when the record stops making sense, the reason.
+    The chain also ends before its next stage once stop is set.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    record = []
+    for stage in range(STAGES):
+        if stop is not None and stop.is_set():
+            break
+        if stage == 0:
+            levels = first_probes()
+        else:
+            try:
+                levels = inner_probes(bracket_from_record(record))
+            except ValueError as error:
+                return record, str(error)
+        found = simulate(f"stage_{stage + 1}", header, netlist, schedule({cm: levels}), folder)
+        record += list(zip(levels, found))
+        undecided = sum(decision is None for decision in found)
+        with PRINT_LOCK:
+            print(f"comparator_offset: {cm_label(cm)} stage {stage + 1} of {STAGES}, {len(levels)} cycles, "
+                  f"{undecided} undecided", flush=True)
+    return record, None
+
+
+def named(error, cm):
+    """An error of the same base kind with its common mode in front."""
+    kind = next(kind for kind in (ValueError, RuntimeError, OSError) if isinstance(error, kind))
+    return kind(f"common mode {cm * 1e3:.0f} mV: {error}")
+
+
+def search(header, netlist, folder, cms, chain=stage_chain):
+    """Staged search of the offset at every common mode, each common mode its own ngspice run.
 
     A common mode whose record stops making sense leaves the search with its
-    reason, and the others go on.
+    reason, and the others go on. A simulation error stops the other chains
+    at their next stage and is raised once they have ended.
     """
-    records = {cm: [] for cm in cms}
-    failures = {}
-    for stage in range(STAGES):
-        levels = {}
-        for cm in cms:
-            if cm in failures:
-                continue
-            if stage == 0:
-                levels[cm] = first_probes()
-                continue
-            try:
-                levels[cm] = inner_probes(bracket_from_record(records[cm]))
-            except ValueError as error:
-                failures[cm] = str(error)
-        if not levels:
-            break
-        cycles = schedule(levels)
-        found = simulate(f"stage_{stage + 1}", header, netlist, cycles, folder)
-        for (cm, level), decision in zip(cycles, found):
-            records[cm].append((level, decision))
-        undecided = sum(decision is None for decision in found)
-        print(f"comparator_offset: stage {stage + 1} of {STAGES}, {len(cycles)} cycles, {undecided} undecided",
-              flush=True)
+    stop = threading.Event()
+
+    def guarded(cm):
+        try:
+            return chain(header, netlist, folder / cm_label(cm), cm, stop)
+        except BaseException:
+            stop.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(cms)) as pool:
+        runs = {cm: pool.submit(guarded, cm) for cm in cms}
+    records, failures = {}, {}
+    for cm, run in runs.items():
+        try:
+            records[cm], reason = run.result()
+        except (ValueError, RuntimeError, OSError) as error:
+            raise named(error, cm) from error
+        if reason is not None:
+            failures[cm] = reason
     return records, failures
 
 

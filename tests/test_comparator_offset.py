@@ -1,5 +1,7 @@
 """Comparator offset search"""
 import pathlib
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -186,3 +188,82 @@ def test_missing_environment_fails(outside_signoff):
     result = outside_signoff(SCRIPT)
     assert result.returncode != 0
     assert "offset_change_mv" not in result.stdout
+
+
+def chain_simulator(offsets, calls=None, failing=None, delay=0.0):
+    """simulate stand-in: an ideal comparator per run folder, named by its common mode."""
+    def simulate(name, header, netlist, cycles, folder):
+        cm = next(cm for cm in offsets if bench.cm_label(cm) == folder.name)
+        if calls is not None:
+            calls.append((folder.name, name, cycles))
+        if cm == failing:
+            raise RuntimeError(f"ngspice exited with 1, {name}")
+        time.sleep(delay)
+        return [level > offsets[cm] for _, level in cycles]
+    return simulate
+
+
+def test_each_common_mode_runs_its_own_chain(tmp_path, monkeypatch):
+    print("every stage deck holds one common mode, in that common mode's own folder")
+    offsets = {0.5: 1.1e-3, 0.25: -0.4e-3, 0.05: 3.3e-3}
+    calls = []
+    monkeypatch.setattr(bench, "simulate", chain_simulator(offsets, calls))
+    records, failures = bench.search("header.spice", "cells.spice", tmp_path, tuple(offsets))
+    assert failures == {}
+    assert len(calls) == bench.STAGES * len(offsets)
+    for folder, name, cycles in calls:
+        assert {cm for cm, _ in cycles} == {next(cm for cm in offsets if bench.cm_label(cm) == folder)}
+        assert name.startswith("stage_")
+    for cm, offset in offsets.items():
+        assert (tmp_path / bench.cm_label(cm)).is_dir()
+        assert records[cm] == run_search(comparator(offset))
+
+
+def test_chains_run_at_once(tmp_path):
+    print("the chains of all common modes are started together")
+    cms = bench.LOCKED_CMS + bench.DESIGN_CMS
+    meeting = threading.Barrier(len(cms), timeout=10)
+
+    def chain(header, netlist, folder, cm, stop):
+        meeting.wait()
+        return [(-1e-3, False), (1e-3, True)], None
+    records, failures = bench.search("header.spice", "cells.spice", tmp_path, cms, chain=chain)
+    assert set(records) == set(cms)
+    assert failures == {}
+
+
+def test_failed_record_leaves_the_others_going(tmp_path, monkeypatch):
+    print("a common mode whose offset lies beyond the range is reported, the others finish")
+    offsets = {0.5: 0.2e-3, 0.25: -40e-3, 0.05: -1.7e-3}
+    calls = []
+    monkeypatch.setattr(bench, "simulate", chain_simulator(offsets, calls))
+    records, failures = bench.search("header.spice", "cells.spice", tmp_path, tuple(offsets))
+    assert set(failures) == {0.25}
+    assert "below the search range" in failures[0.25]
+    assert sum(folder == "cm_250mv" for folder, _, _ in calls) == 1
+    found, _, left_out = bench.offsets_found(records, failures, tuple(offsets))
+    assert set(left_out) == {0.25}
+    for cm in (0.5, 0.05):
+        assert abs(found[cm] - offsets[cm]) < 0.02e-3
+
+
+def test_simulation_error_names_its_common_mode(tmp_path, monkeypatch):
+    print("an ngspice error in one chain fails the search with its common mode, the others stop early")
+    offsets = {0.5: 0.2e-3, 0.25: 0.1e-3, 0.05: -0.3e-3}
+    calls = []
+    monkeypatch.setattr(bench, "simulate", chain_simulator(offsets, calls, failing=0.25, delay=0.2))
+    with pytest.raises(RuntimeError, match="common mode 250 mV: ngspice exited with 1, stage_1"):
+        bench.search("header.spice", "cells.spice", tmp_path, tuple(offsets))
+    for folder in ("cm_500mv", "cm_50mv"):
+        assert sum(name == folder for name, _, _ in calls) < bench.STAGES
+
+
+def test_unreadable_waveforms_keep_their_kind(tmp_path):
+    print("a waveform error stays a ValueError and names its common mode")
+
+    def chain(header, netlist, folder, cm, stop):
+        if cm == 0.05:
+            raise ValueError("no vector outn in the waveforms")
+        return [(-1e-3, False), (1e-3, True)], None
+    with pytest.raises(ValueError, match="common mode 50 mV: no vector outn"):
+        bench.search("header.spice", "cells.spice", tmp_path, bench.LOCKED_CMS, chain=chain)
