@@ -89,18 +89,25 @@ def null_measurement(header, netlist, folder):
     return dac_transitions.implied(transitions)
 
 
+def reported_null_measurement(header, netlist, folder):
+    full_scale, offset = null_measurement(header, netlist, folder)
+    print(f"model_agreement: null measurement {full_scale:.5f} Vpp, {offset * 1e3:.4f} mV",
+          file=sys.stderr, flush=True)
+    return full_scale, offset
+
+
 def main():
     header, netlist, folder, threshold = signoff_inputs("model_agreement")
 
-    # Run the converter beside the null measurement and the block runs
+    # Run the converter, the null measurement and the block runs at once
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        levels_run = pool.submit(transistor_levels, header, netlist, folder / "dc_levels", threshold)
+        null_run = pool.submit(reported_null_measurement, header, netlist, folder / "null")
+        blocks_run = pool.submit(block_parameters, header, netlist, folder, "model_agreement")
     try:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            levels_run = pool.submit(transistor_levels, header, netlist, folder / "dc_levels", threshold)
-            full_scale, offset = null_measurement(header, netlist, folder / "null")
-            print(f"model_agreement: null measurement {full_scale:.5f} Vpp, {offset * 1e3:.4f} mV",
-                  file=sys.stderr, flush=True)
-            parameters = Parameters(**block_parameters(header, netlist, folder, "model_agreement"))
-            pairs = levels_run.result()
+        full_scale, offset = null_run.result()
+        parameters = Parameters(**blocks_run.result())
+        pairs = levels_run.result()
     except (ValueError, RuntimeError, OSError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1

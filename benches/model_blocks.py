@@ -2,6 +2,7 @@
 """Block runs for the converter model"""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -75,28 +76,47 @@ def offsets_from_search(records, failures, cms=MODEL_CMS, least=LEAST_CMS):
     return np.array(ordered), np.array([found[cm] for cm in ordered]), left_out
 
 
-def block_parameters(header, netlist, folder, label):
-    """Array, comparator offset and noise of this corner and sample, from their block runs."""
-
-    # Weights and sampled capacitance
+def weight_run(header, netlist, folder, label):
+    """Differential weights, sampled capacitance and feedthrough from the weight deck."""
     found = run_deck("weights", WEIGHT_DECK, header, netlist, folder / "weights")
     weights_p, weights_n, sampled, feedthrough = array_figures(found)
     print(f"{label}: weights and sampled capacitance read, {sampled * 1e15:.1f} fF", file=sys.stderr, flush=True)
+    return weights_p, weights_n, sampled, feedthrough
 
-    # Comparator noise
+
+def noise_run(header, netlist, folder, label):
+    """Input-referred comparator noise (V rms) from the .noise deck."""
     found = run_deck("noise", NOISE_DECK, header, netlist, folder / "noise")
     if "input_noise_mv" not in found:
         raise ValueError("noise run printed no input_noise_mv")
     noise = found["input_noise_mv"] * 1e-3
     print(f"{label}: comparator noise {noise * 1e3:.3f} mV rms", file=sys.stderr, flush=True)
+    return noise
 
-    # Comparator offset against common mode
+
+def offset_run(header, netlist, folder, label):
+    """Common modes and offsets (V) of the staged search."""
     offset_folder = folder / "offset"
     offset_folder.mkdir(parents=True, exist_ok=True)
     records, failures = search(header, netlist, offset_folder, MODEL_CMS)
     cms, offsets, left_out = offsets_from_search(records, failures)
     for cm, reason in left_out.items():
         print(f"{label}: no offset at {cm * 1e3:.0f} mV, interpolated from its neighbours: {reason}")
+    return cms, offsets
+
+
+def block_parameters(header, netlist, folder, label):
+    """Array, comparator offset and noise of this corner and sample, from their block runs.
+
+    The weight deck, the .noise deck and the offset search run at once. Once
+    all three have ended, the first failure in that order is raised.
+    """
+
+    # Run the weight deck, the .noise deck and the offset search at once
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        started = [pool.submit(run, header, netlist, folder, label) for run in (weight_run, noise_run, offset_run)]
+    (weights_p, weights_n, sampled, feedthrough), noise, (cms, offsets) = [run.result() for run in started]
+
     return {
         "weights_p": weights_p,
         "weights_n": weights_n,
