@@ -257,7 +257,7 @@ def search(header, netlist, folder, cms, chain=stage_chain):
             stop.set()
             raise
 
-    with ThreadPoolExecutor(max_workers=len(cms)) as pool:
+    with ThreadPoolExecutor(max_workers=max(len(cms), 1)) as pool:
         runs = {cm: pool.submit(guarded, cm) for cm in cms}
     records, failures = {}, {}
     for cm, run in runs.items():
