@@ -154,10 +154,12 @@ def stop_time(words):
 
 
 def transient_stop(line):
-    """Stop time (s) of a '.tran step stop' line given in ns."""
-    match = re.fullmatch(r"\.tran\s+\S+\s+([0-9.]+)n\s*", line.strip(), flags=re.IGNORECASE)
+    """Stop time (s) of a '.tran step stop' line given in ns, with or without start and maximum step."""
+    time = r"[0-9.]+(?:e[-+]?[0-9]+)?[a-z]*"
+    match = re.fullmatch(rf"\.tran\s+\S+\s+([0-9.]+)n(?:\s+{time}\s+{time})?\s*", line.strip(),
+                         flags=re.IGNORECASE)
     if not match:
-        raise ValueError(f"'{line}': expected '.tran STEP STOPn'")
+        raise ValueError(f"'{line}': expected '.tran STEP STOPn' or '.tran STEP STOPn START TMAX'")
     return float(match.group(1)) * 1e-9
 
 

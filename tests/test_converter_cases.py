@@ -110,6 +110,33 @@ def test_transient_stop():
             cases.transient_stop(line)
 
 
+def test_transient_stop_with_maximum_step():
+    print("converter_cases: transient stop time with start and maximum step")
+    assert cases.transient_stop(".tran 20p 1680n 0 100p") == pytest.approx(1.68e-6)
+    assert cases.transient_stop(".TRAN 20p 6480n 0n 0.25n") == pytest.approx(6.48e-6)
+    assert cases.transient_stop(".tran 20p  1680n   0   1e-10 ") == pytest.approx(1.68e-6)
+    for line in (".tran 20p 1680n 0", ".tran 20p 1680n 0 100p 5n", ".tran 20p 1.68u 0 100p",
+                 ".tran 20p 1680n 0 -100p"):
+        with pytest.raises(ValueError):
+            cases.transient_stop(line)
+
+
+def test_level_cases_take_the_fast_deck_step(tmp_path):
+    print("converter_cases: level cases follow the fast deck's transient line")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "dc_levels_fast.sp").write_text(
+        "title\nVLEVEL level 0 PWL(0 -0.5\n+ 100n 0.5)\n.tran 20p 1680n 0 100p\n.end\n")
+    source, tran, stop = cases.stimulus(case_named("common_mode_042_tt"), root=tmp_path)
+    assert source.endswith("+ 100n 0.5)")
+    assert tran == ".tran 20p 1680n 0 100p"
+    assert stop == pytest.approx(1.68e-6)
+
+    # Cases with a constant level keep their own 20 ps line
+    for name in ("midscale_tt", "reset_ss_hot"):
+        _, tran, stop = cases.stimulus(case_named(name), root=tmp_path)
+        assert tran == f".tran 20p {stop * 1e9:.2f}n"
+
+
 def test_case_stimulus():
     print("converter_cases: stimulus of each case")
     _, tran, stop = cases.stimulus(case_named("reset_ff_hot"))
