@@ -2,7 +2,9 @@
 """Converter power"""
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -15,10 +17,11 @@ from model.waveforms import crossings, figure, read_waveforms  # noqa: E402
 CLOCK_PERIOD = 1 / 120e6
 FIRST_CLOCK_EDGE = 4.1667e-9
 
-# Frames measured after the first word, and the input ramp that spans them
+# Frames measured after the first word, the input ramp that spans them, and
+# the transient's maximum step
 MODES = {
-    "fast": {"mode_level": "{vdd}", "frame": 100e-9, "frames": 6},
-    "slow": {"mode_level": "0", "frame": 400e-9, "frames": 3},
+    "fast": {"mode_level": "{vdd}", "frame": 100e-9, "frames": 6, "max_step": "20p"},
+    "slow": {"mode_level": "0", "frame": 400e-9, "frames": 3, "max_step": "20p"},
 }
 RAMP_VOLTS = 0.7
 LOGIC_SCRIPT = ROOT / "benches" / "logic_power.py"
@@ -85,7 +88,7 @@ RMODE mode_source mode 1k
 * slow ramp, so that every frame converts another code
 VLEVEL level 0 PWL(0 {-RAMP_VOLTS} {stop_ns:.2f}n {RAMP_VOLTS})
 
-.tran 20p {stop_ns:.2f}n
+.tran 20p {stop_ns:.2f}n 0 {setting["max_step"]}
 
 .control
 set num_threads=1
@@ -184,13 +187,29 @@ def simulate(mode, folder, header, netlist, harness_path, cosim):
 
     # Run ngspice in the mode's own folder
     print(f"power: simulating {mode} mode in {folder}", file=sys.stderr, flush=True)
+    started = monotonic()
     run_ngspice(deck_path, f"{mode} mode")
+    print(f"power: {mode} mode simulated in {monotonic() - started:.0f} s", file=sys.stderr, flush=True)
 
     # Check that the run reached its end
     waves = read_waveforms(data)
     if waves["time"][-1] < 0.999 * stop_time(mode):
         raise RuntimeError(f"{mode} run stopped at {waves['time'][-1] * 1e9:.4g} ns")
     return waves
+
+
+def simulate_modes(folder, header, netlist, harness_path, cosim, run=simulate):
+    """Waveforms of every mode, or the error that stopped its run, with the modes simulated side by side."""
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        runs = {mode: pool.submit(run, mode, folder / mode, header, netlist, harness_path, cosim)
+                for mode in MODES}
+    results = {}
+    for mode, future in runs.items():
+        try:
+            results[mode] = future.result()
+        except (RuntimeError, ValueError, OSError) as error:
+            results[mode] = error
+    return results
 
 
 def measure(mode, waves, threshold, folder):
@@ -227,12 +246,17 @@ def main():
     harness_path = folder / "converter_power.inc"
     harness_path.write_text(harness(ROOT))
 
-    # Simulate and measure both modes
+    # Simulate both modes at once, one ngspice process each
+    runs = simulate_modes(folder, header, netlist, harness_path, COSIM)
+
+    # Measure each mode and its logic
     failures = 0
     for mode in MODES:
         mode_folder = folder / mode
         try:
-            waves = simulate(mode, mode_folder, header, netlist, harness_path, COSIM)
+            waves = runs[mode]
+            if isinstance(waves, Exception):
+                raise waves
             analog_mw, comp_path = measure(mode, waves, threshold, mode_folder)
         except (RuntimeError, ValueError, OSError) as error:
             print(f"power: {mode} mode failed: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Converter power measurement"""
 import pathlib
+import threading
 
 import numpy as np
 import pytest
@@ -207,6 +208,43 @@ def test_harness_keeps_supplies_to_the_core(tmp_path):
         bench.write_text(broken)
         with pytest.raises(ValueError):
             power.harness(tmp_path)
+
+
+def test_deck_gives_each_mode_its_maximum_step():
+    print("power: transient line of each mode")
+    for mode, setting in power.MODES.items():
+        stop_ns = power.stop_time(mode) * 1e9
+        assert f"\n.tran 20p {stop_ns:.2f}n 0 {setting['max_step']}\n" in power.deck(mode, "h", "n", "i", "c")
+
+
+def test_modes_run_side_by_side(tmp_path):
+    print("power: both modes simulated at once, a failed run kept apart")
+    barrier = threading.Barrier(len(power.MODES), timeout=10)
+    calls = []
+
+    def run(mode, folder, header, netlist, harness_path, cosim):
+        calls.append((mode, folder, header, netlist, harness_path, cosim))
+        barrier.wait()
+        if mode == "slow":
+            raise RuntimeError("ngspice exited with 1")
+        return {"mode": mode}
+
+    results = power.simulate_modes(tmp_path, "h", "n", "i", "c", run=run)
+    assert list(results) == list(power.MODES)
+    assert results["fast"] == {"mode": "fast"}
+    assert isinstance(results["slow"], RuntimeError)
+    assert sorted(call[1] for call in calls) == sorted(tmp_path / mode for mode in power.MODES)
+    assert all(call[2:] == ("h", "n", "i", "c") for call in calls)
+
+
+def test_modes_pass_on_unexpected_errors(tmp_path):
+    print("power: an unexpected error in a run is not taken for a failed mode")
+
+    def run(mode, *arguments):
+        raise KeyError(mode)
+
+    with pytest.raises(KeyError):
+        power.simulate_modes(tmp_path, "h", "n", "i", "c", run=run)
 
 
 def test_missing_cells(tmp_path):
