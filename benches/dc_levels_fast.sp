@@ -20,7 +20,9 @@ VLEVEL level 0 PWL(0 -0.83714
 + 1354.47n 0.50228 1355.47n 0.61390 1454.47n 0.61390 1455.47n 0.72552
 + 1554.47n 0.72552 1555.47n 0.83714)
 
-.tran 20p 1680n
+* The 1 ns maximum step gives the codes of a 20 ps step at tt and ff_hot
+* (Transient step of the converter benches).
+.tran 20p 1680n 0 1n
 
 .control
 set num_threads=1

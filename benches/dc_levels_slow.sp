@@ -27,7 +27,9 @@ VLEVEL level 0 PWL(0 -0.83714
 + 5654.47n 0.61390 5655.47n 0.72552
 + 6054.47n 0.72552 6055.47n 0.83714)
 
-.tran 20p 6480n
+* The 1 ns maximum step gives the codes of a 20 ps step at tt and ff_hot
+* (Transient step of the converter benches).
+.tran 20p 6480n 0 1n
 
 .control
 set num_threads=1

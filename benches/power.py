@@ -17,13 +17,16 @@ from model.waveforms import crossings, figure, read_waveforms  # noqa: E402
 CLOCK_PERIOD = 1 / 120e6
 FIRST_CLOCK_EDGE = 4.1667e-9
 
-# Frames measured after the first word, the input ramp that spans them, and
-# the transient's maximum step
+# Frames measured after the first word, and the input ramp that spans them
 MODES = {
-    "fast": {"mode_level": "{vdd}", "frame": 100e-9, "frames": 6, "max_step": "20p"},
-    "slow": {"mode_level": "0", "frame": 400e-9, "frames": 3, "max_step": "20p"},
+    "fast": {"mode_level": "{vdd}", "frame": 100e-9, "frames": 6},
+    "slow": {"mode_level": "0", "frame": 400e-9, "frames": 3},
 }
 RAMP_VOLTS = 0.7
+
+# Both modes give their 20 ps power within 0.2 % at tt and ff_hot with this
+# maximum step (Transient step of the converter benches).
+MAX_STEP = "1n"
 LOGIC_SCRIPT = ROOT / "benches" / "logic_power.py"
 
 CORE_LINE = "XA vinp vinn vref vdd 0 "
@@ -88,7 +91,7 @@ RMODE mode_source mode 1k
 * slow ramp, so that every frame converts another code
 VLEVEL level 0 PWL(0 {-RAMP_VOLTS} {stop_ns:.2f}n {RAMP_VOLTS})
 
-.tran 20p {stop_ns:.2f}n 0 {setting["max_step"]}
+.tran 20p {stop_ns:.2f}n 0 {MAX_STEP}
 
 .control
 set num_threads=1

@@ -210,11 +210,11 @@ def test_harness_keeps_supplies_to_the_core(tmp_path):
             power.harness(tmp_path)
 
 
-def test_deck_gives_each_mode_its_maximum_step():
+def test_deck_sets_the_maximum_step():
     print("power: transient line of each mode")
-    for mode, setting in power.MODES.items():
+    for mode in power.MODES:
         stop_ns = power.stop_time(mode) * 1e9
-        assert f"\n.tran 20p {stop_ns:.2f}n 0 {setting['max_step']}\n" in power.deck(mode, "h", "n", "i", "c")
+        assert f"\n.tran 20p {stop_ns:.2f}n 0 1n\n" in power.deck(mode, "h", "n", "i", "c")
 
 
 def test_modes_run_side_by_side(tmp_path):
