@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block runs for the converter model"""
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from comparator_offset import offsets_found, search  # noqa: E402
+from comparator_offset import cm_label, offsets_found, search  # noqa: E402
 from converter_run import run_ngspice  # noqa: E402
 from model.waveforms import figures  # noqa: E402
 
@@ -24,6 +25,11 @@ MODEL_CMS = (0.45, 0.23, 0.12, 0.05, 0.015)
 
 # Fewest common modes with an offset that still span the conversion
 LEAST_CMS = 4
+
+# The .noise deck's worst figure covers its common modes from 50 mV up, so
+# only those are run, each as its own copy of the deck
+NOISE_LOOP = re.compile(r"^(\s*foreach mv )(.+)$", flags=re.MULTILINE)
+NOISE_LOWEST_MV = 50
 
 
 def standalone(source, header, netlist, root=ROOT):
@@ -84,12 +90,39 @@ def weight_run(header, netlist, folder, label):
     return weights_p, weights_n, sampled, feedthrough
 
 
+def noise_sources(folder, source=NOISE_DECK, lowest_mv=NOISE_LOWEST_MV):
+    """Copies of the .noise deck, one for each common mode of its worst figure, written into folder."""
+    text = Path(source).read_text()
+    loops = NOISE_LOOP.findall(text)
+    if len(loops) != 1:
+        raise ValueError(f"{Path(source).name}: expected one 'foreach mv' loop, found {len(loops)}")
+    sources = {}
+    for mv in (int(value) for value in loops[0][1].split()):
+        if mv < lowest_mv:
+            continue
+        cm_folder = folder / cm_label(mv / 1000)
+        cm_folder.mkdir(parents=True, exist_ok=True)
+        path = cm_folder / "noise_source.sp"
+        path.write_text(NOISE_LOOP.sub(lambda match: f"{match.group(1)}{mv}", text))
+        sources[mv] = path
+    if not sources:
+        raise ValueError(f"{Path(source).name}: no common mode from {lowest_mv} mV up")
+    return sources
+
+
 def noise_run(header, netlist, folder, label):
-    """Input-referred comparator noise (V rms) from the .noise deck."""
-    found = run_deck("noise", NOISE_DECK, header, netlist, folder / "noise")
-    if "input_noise_mv" not in found:
+    """Worst input-referred comparator noise (V rms), each common mode its own .noise run."""
+    noise_folder = folder / "noise"
+    sources = noise_sources(noise_folder)
+
+    # Run every common mode at once
+    with ThreadPoolExecutor(max_workers=len(sources)) as pool:
+        runs = {mv: pool.submit(run_deck, "noise", path, header, netlist, path.parent)
+                for mv, path in sources.items()}
+    results = [run.result() for run in runs.values()]
+    if any("input_noise_mv" not in result for result in results):
         raise ValueError("noise run printed no input_noise_mv")
-    noise = found["input_noise_mv"] * 1e-3
+    noise = max(result["input_noise_mv"] for result in results) * 1e-3
     print(f"{label}: comparator noise {noise * 1e3:.3f} mV rms", file=sys.stderr, flush=True)
     return noise
 

@@ -17,6 +17,10 @@ WEIGHT_FIGURES = {
 OFFSETS = {0.45: 0.3e-3, 0.23: 0.2e-3, 0.12: 0.1e-3, 0.05: 0.0, 0.015: -0.1e-3}
 
 
+NOISE_RUNS = ["noise"] * 5
+BLOCK_RUNS = len(NOISE_RUNS) + 2
+
+
 def fake_blocks(monkeypatch, meeting=None, noise=None, search_error=None):
     """run_deck and search stand-ins that meet at a barrier and log what ran."""
     ran = []
@@ -27,7 +31,10 @@ def fake_blocks(monkeypatch, meeting=None, noise=None, search_error=None):
         ran.append(name)
         if name == "weights":
             return dict(WEIGHT_FIGURES)
-        return {"input_noise_mv": 0.25} if noise is None else dict(noise)
+        if noise is not None:
+            return dict(noise)
+        mv = int(folder.name.removeprefix("cm_").removesuffix("mv"))
+        return {"input_noise_mv": 0.25 if mv == 150 else 0.2}
 
     def search(header, netlist, folder, cms):
         if meeting is not None:
@@ -46,9 +53,9 @@ def fake_blocks(monkeypatch, meeting=None, noise=None, search_error=None):
 
 def test_block_runs_start_at_once(tmp_path, monkeypatch):
     print("the weight deck, the .noise deck and the offset search run together")
-    ran = fake_blocks(monkeypatch, meeting=threading.Barrier(3, timeout=10))
+    ran = fake_blocks(monkeypatch, meeting=threading.Barrier(BLOCK_RUNS, timeout=10))
     found = model_blocks.block_parameters("header.spice", "cells.spice", tmp_path, "check")
-    assert sorted(ran) == ["noise", "offset", "weights"]
+    assert sorted(ran) == NOISE_RUNS + ["offset", "weights"]
     assert found["comparator_noise"] == pytest.approx(0.25e-3)
     assert found["sampled_capacitance"] == pytest.approx(422e-15)
     assert list(found["offset_common_modes"]) == sorted(OFFSETS)
@@ -61,7 +68,25 @@ def test_noise_failure_fails_after_the_others_end(tmp_path, monkeypatch):
     ran = fake_blocks(monkeypatch, noise={})
     with pytest.raises(ValueError, match="noise run printed no input_noise_mv"):
         model_blocks.block_parameters("header.spice", "cells.spice", tmp_path, "check")
-    assert sorted(ran) == ["noise", "offset", "weights"]
+    assert sorted(ran) == NOISE_RUNS + ["offset", "weights"]
+
+
+def test_noise_decks_one_common_mode_each(tmp_path):
+    print("the .noise deck is split into one copy for each common mode from 50 mV up")
+    sources = model_blocks.noise_sources(tmp_path)
+    assert sorted(sources) == [50, 150, 250, 350, 500]
+    for mv, path in sources.items():
+        loops = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("foreach mv")]
+        assert loops == [f"foreach mv {mv}"]
+        assert path.parent.name == f"cm_{mv}mv"
+
+
+def test_noise_deck_without_its_loop_fails(tmp_path):
+    print("a .noise deck whose common-mode loop is missing is refused")
+    source = tmp_path / "deck.sp"
+    source.write_text("* deck\n.control\nnoise v(a) vin dec 10 1k 1G\n.endc\n")
+    with pytest.raises(ValueError, match="expected one 'foreach mv' loop"):
+        model_blocks.noise_sources(tmp_path, source)
 
 
 def test_offset_failure_keeps_its_reason(tmp_path, monkeypatch):
