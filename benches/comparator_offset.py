@@ -174,8 +174,9 @@ XLN outn 0 cap_cmim w=1.4u l=1.4u
 
 .options method=gear reltol=1e-4
 * A 25 ps step moved no offset by more than one 12 uV bracket against 10 ps,
-* at half the run time.
-.tran 25p {stop * 1e9:.3f}n
+* at half the run time. A 100 ps maximum step moved the offsets no further
+* than the search repeats, and takes two thirds of the time of 25 ps.
+.tran 25p {stop * 1e9:.3f}n 0 100p
 
 {decision_control(name)}"""
 
