@@ -152,7 +152,9 @@ XA vinp vinn vref vdd 0 track compclk outp outn
 COUTP outp 0 2f
 COUTN outn 0 2f
 
-.tran 20p {stop * 1e9:.3f}n
+* A 2 ns maximum step gave the same decision at every probe as 20 ps at tt and
+* ff_hot, in under a quarter of the time.
+.tran 20p {stop * 1e9:.3f}n 0 2n
 
 {decision_control(name)}"""
 

@@ -47,9 +47,13 @@ save xsws.gate xsws.boost xsws.bottom xsws.pgate xsws.discharge xsws.trackb ins
 * power up from empty boost capacitors
 * The operating point is skipped (uic), so every node starts at 0 V and the boost
 * capacitors charge only during the first 100 ns with TRACK low.
-tran 20p 6.7u 0 50p uic
+* A 0.8 ns step moved SFDR by at most 0.13 dB against 50 ps at every corner, in
+* about a seventh of the time. ngspice restarts after each TRACK edge at a tenth
+* of the step before it, so the worst terminal voltages move by up to 11 mV,
+* about as much as between 50 ps and 20 ps.
+tran 20p 6.7u 0 800p uic
 
-* dense record for the post script
+* record for the post script
 set wr_singlescale
 set wr_vecnames
 wrdata sampler_sfdr.txt v(track) v(outp) v(outn)
