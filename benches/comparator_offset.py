@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from model.waveforms import read_waveforms  # noqa: E402
-from converter_run import command_environment, run_ngspice  # noqa: E402
+from converter_run import BLOCK_RUN_NICENESS, command_environment, run_ngspice  # noqa: E402
 
 # Common modes in volts, the locked range first, then the design figures
 LOCKED_CMS = (0.5, 0.35, 0.25, 0.15, 0.05)
@@ -174,9 +174,9 @@ XLN outn 0 cap_cmim w=1.4u l=1.4u
 
 .options method=gear reltol=1e-4
 * A 25 ps step moved no offset by more than one 12 uV bracket against 10 ps,
-* at half the run time. A 100 ps maximum step moved the offsets no further
-* than the search repeats, and takes two thirds of the time of 25 ps.
-.tran 25p {stop * 1e9:.3f}n 0 100p
+* at half the run time. A 250 ps maximum step moved the offsets no further
+* than the search repeats, and takes about 60 % of the time of 25 ps.
+.tran 25p {stop * 1e9:.3f}n 0 250p
 
 {decision_control(name)}"""
 
@@ -205,7 +205,7 @@ def decisions_at(waves, times):
 def simulate(name, header, netlist, cycles, folder):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck(name, header, netlist, cycles))
-    run_ngspice(deck_path, name)
+    run_ngspice(deck_path, name, niceness=BLOCK_RUN_NICENESS)
     return decisions(read_waveforms(folder / f"{name}.txt"), len(cycles))
 
 

@@ -12,6 +12,11 @@ COSIM = ROOT / "build" / "cosim" / "sar_logic_cosim.so"
 # First TRACK rise after reset in benches/converter.inc
 FIRST_TRACK_EDGE = 54.17e-9
 
+# Block runs that a bench starts several at once (offset searches, .noise and
+# weight decks) run at a lower priority, so that the long converter transients
+# sharing the machine in a sign-off run keep their cores.
+BLOCK_RUN_NICENESS = 5
+
 
 def run_length(frames, frame):
     """Simulated time: the first frame, the measured frames and a margin for the last DVALID."""
@@ -58,12 +63,14 @@ def signoff_inputs(bench):
     return header, netlist, folder, threshold
 
 
-def run_ngspice(deck_path, label):
+def run_ngspice(deck_path, label, niceness=0):
     """Run a deck in its own folder, and stop on any ngspice error."""
     log_path = deck_path.with_suffix(".log")
+    command = ["ngspice", "-b", deck_path.name]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
-                                stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}, {label}, see {log_path}")
     for line in log_path.read_text().splitlines():

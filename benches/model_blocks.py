@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from comparator_offset import cm_label, offsets_found, search  # noqa: E402
-from converter_run import run_ngspice  # noqa: E402
+from converter_run import BLOCK_RUN_NICENESS, run_ngspice  # noqa: E402
 from model.waveforms import figures  # noqa: E402
 
 WEIGHT_DECK = ROOT / "benches" / "msb_dnl.sp"
@@ -46,7 +46,7 @@ def run_deck(name, source, header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(standalone(source, header, netlist))
-    run_ngspice(deck_path, name)
+    run_ngspice(deck_path, name, niceness=BLOCK_RUN_NICENESS)
     return figures(deck_path.with_suffix(".log").read_text())
 
 

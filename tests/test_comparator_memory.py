@@ -198,7 +198,7 @@ def test_next_level_steps_outside_a_record_without_turn():
 
 def fake_run(text):
     """run_ngspice stand-in that leaves the given waveform table."""
-    def run(deck_path, label):
+    def run(deck_path, label, niceness=0):
         deck_path.with_suffix(".txt").write_text(text)
     return run
 
@@ -227,7 +227,7 @@ def test_empty_waveforms_fail(tmp_path, monkeypatch):
 def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
     print("an ngspice error must end the run non-zero")
 
-    def run(deck_path, label):
+    def run(deck_path, label, niceness=0):
         raise RuntimeError(f"ngspice exited with 1, {label}")
     assert run_main(tmp_path, monkeypatch, run) != 0
     assert "ngspice" in capsys.readouterr().err

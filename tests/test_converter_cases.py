@@ -1,5 +1,6 @@
 """Converter cases"""
 import pathlib
+import subprocess
 
 import pytest
 
@@ -184,3 +185,19 @@ def test_mismatch_records_are_kept_apart_by_seed():
     assert cases.record_path(case_named("midscale_tt")).name == "midscale_tt.figures"
     with pytest.raises(ValueError):
         cases.record_path(case)
+
+
+def test_block_runs_start_at_lower_priority(tmp_path, monkeypatch):
+    print("a block run is started through nice, a converter run is not")
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(converter_run.subprocess, "run", run)
+    deck = tmp_path / "stage_1.sp"
+    deck.write_text("stage_1\n.end\n")
+    converter_run.run_ngspice(deck, "stage 1", niceness=converter_run.BLOCK_RUN_NICENESS)
+    converter_run.run_ngspice(deck, "levels")
+    assert commands == [["nice", "-n", str(converter_run.BLOCK_RUN_NICENESS), "ngspice", "-b", "stage_1.sp"],
+                        ["ngspice", "-b", "stage_1.sp"]]

@@ -75,8 +75,10 @@ The model's parameters come from block runs at the bench's own corner and mismat
 |---|---|
 | Weights of both sides, sampled capacitance, input feedthrough | AC response of the plates in `msb_dnl.sp`, with the extracted switches and comparator |
 | Comparator offset against common mode | the staged search of `comparator_offset` at 0.45, 0.23, 0.12, 0.05 and 0.015 V |
-| Comparator input noise | `comparator_noise.sp`, a `.noise` estimate |
+| Comparator input noise | `comparator_noise.sp`, a `.noise` estimate, the worst of one copy for each common mode from 50 mV up |
 | Full scale and offset (`model_agreement` only) | the null measurement of `dac_transitions` |
+
+The weight deck, the five `.noise` decks and the offset searches at the five common modes run at once, each as its own ngspice process with one thread, so that a `model_sndr` run takes about 15 s on a quiet machine. `model_agreement` runs its 16-level converter, the null measurement and the block runs at once.
 
 `model_sndr` converts 4096 samples of a 4.978 MHz tone at -0.5 dBFS of the full scale that its weights give, at every corner with 8 mismatch samples. `model_agreement` converts the 16 levels of `dc_levels_fast` on the transistors and in the model, at every corner without mismatch, and prints the mean absolute code difference.
 

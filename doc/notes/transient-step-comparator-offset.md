@@ -1,6 +1,6 @@
 # Transient step of the comparator offset search
 
-The offset search of `comparator_offset` and of the model's block runs decides a few comparator cycles per stage on the extracted comparator, six stages for each common mode. Its deck was written `.tran 25p STOP`, so ngspice held the step at 25 ps through the reset half of every cycle as well. It now runs `.tran 25p STOP 0 100p`. The truncation-error control still takes small steps around each clock edge and decision.
+The offset search of `comparator_offset` and of the model's block runs decides a few comparator cycles per stage on the extracted comparator, six stages for each common mode. Its deck was written `.tran 25p STOP`, so ngspice held the step at 25 ps through the reset half of every cycle as well. It now runs `.tran 25p STOP 0 250p`. The truncation-error control still takes small steps around each clock edge and decision.
 
 ## Criterion
 
@@ -17,18 +17,18 @@ All runs are `signoff sim signoff/telemetry_sar.toml comparator_offset` on the e
 | ff_hot, sample 1 | 24.5 uV | 24.5 uV | 24.5 uV | 0.3540 | 0.3540 | 0.3540 | 0.3540 |
 | ff_hot, sample 2 | 24.4 uV | 12.3 uV | 24.4 uV | 0.1953 | 0.1953 | 0.1831 | 0.1831 |
 
-Against the 25 ps run with separate transients, 100 ps moved one offset by 24.4 uV (ff_hot sample 2 at -50 mV, a design common mode) and every other offset by one bracket or none. The same offset at 100 ps equals that of the CI run.
+Against the 25 ps run with separate transients, 100 ps and 250 ps each moved one offset by 24.4 uV (ff_hot sample 2 at -50 mV, a design common mode) and every other offset by one bracket or none. The same offset at 100 ps and 250 ps equals that of the CI run.
 
-`model_sndr` at 100 ps, with the .noise deck run as one copy for each common mode:
+`model_sndr` at 100 ps and 250 ps, with the .noise deck run as one copy for each common mode:
 
-| Run | `sndr_db`, CI run | 100 ps | `offset_change_mv`, CI run | 100 ps |
-|---|---|---|---|---|
-| tt, sample 1 | 59.462 | 59.419 | 0.3052 | 0.3052 |
-| tt, sample 2 | 59.845 | 59.845 | 0.1587 | 0.1709 |
-| ff_hot, sample 1 | 59.130 | 59.133 | 0.3784 | 0.3906 |
-| ff_hot, sample 2 | 59.240 | 59.239 | 0.1953 | 0.1831 |
+| Run | `sndr_db`, CI run | 100 ps | 250 ps | `offset_change_mv`, CI run | 100 ps | 250 ps |
+|---|---|---|---|---|---|---|
+| tt, sample 1 | 59.462 | 59.419 | 59.462 | 0.3052 | 0.3052 | 0.3296 |
+| tt, sample 2 | 59.845 | 59.845 | 59.845 | 0.1587 | 0.1709 | 0.1587 |
+| ff_hot, sample 1 | 59.130 | 59.133 | 59.130 | 0.3784 | 0.3906 | 0.3784 |
+| ff_hot, sample 2 | 59.240 | 59.239 | 59.226 | 0.1953 | 0.1831 | 0.1953 |
 
-The SNDR moved by at most 0.043 dB. The comparator noise that the model reads (0.2558 and 0.2544 mV rms at tt) is the same with the .noise deck split by common mode.
+The SNDR moved by at most 0.043 dB at 100 ps and 0.014 dB at 250 ps. The offset change that `model_sndr` prints over its own five common modes moved by at most two brackets. The comparator noise that the model reads (0.2558 and 0.2544 mV rms at tt) is the same with the .noise deck split by common mode.
 
 ## Time
 
@@ -36,4 +36,4 @@ One stage of the 0.45 V search at tt, sample 1, run alone in ngspice with 3 to 4
 
 ## Choice
 
-The search runs at a 100 ps maximum step. It is nearly as fast as 250 ps, and in these runs it kept every row figure within one bracket. A larger step was not tried.
+The search runs at a 250 ps maximum step, the largest tried, which met the criterion at every run above. A 100 ps step was taken first. With it, the faults check of the CI run of commit 5f75a99 took 339 s of a 1666 s run, just over a fifth, because its 32 `model_sndr` reruns, one at a time, are each set by the longest offset search. At 250 ps each stage is about 0.15 s shorter. A step above 250 ps was not tried.
