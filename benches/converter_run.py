@@ -13,9 +13,10 @@ COSIM = ROOT / "build" / "cosim" / "sar_logic_cosim.so"
 FIRST_TRACK_EDGE = 54.17e-9
 
 # Block runs that a bench starts several at once (offset searches, .noise and
-# weight decks) run at a lower priority, so that the long converter transients
-# sharing the machine in a sign-off run keep their cores.
-BLOCK_RUN_NICENESS = 5
+# weight decks) run at the lowest priority, so that the long converter
+# transients sharing the machine in a sign-off run keep their cores. At nice 5
+# forty such processes still held a converter run to under half a core.
+BLOCK_RUN_NICENESS = 19
 
 
 def run_length(frames, frame):
