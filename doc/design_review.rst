@@ -270,6 +270,25 @@ listed in ``signoff/pending``.
      - ``comparator_memory`` (``make comparator-memory``, 8 samples at every
        corner) and ``comparator_offset`` in CI, recorded in the note on the
        comparator memory after reset.
+   * - The CI budget did not add up. The main phase already kept about
+       seven of eight cores busy, so splitting a run into processes shortens
+       only the faults check, which reruns the 32 ``model_sndr`` runs of the
+       planted circuit fault one at a time, and every converter transient
+       held its step at 20 ps. The clean CI run of commit 85ea201 took
+       90.1 minutes, 43.1 of them the faults check.
+     - breaks the 30-minute aim
+     - Each converter transient takes a maximum step chosen by comparing its
+       figures with the old step at tt and ff_hot (1 ns for the DC levels and power,
+       0.8 ns for the sampler, 2 ns for the null measurement and 250 ps for
+       the offset search). A ``model_sndr`` run starts its weight deck, five
+       ``.noise`` decks and five offset searches at once, each its own
+       ngspice process with one thread, at a lower priority than the
+       converter transients. ``power`` simulates its two modes at once,
+       ``model_agreement`` its three parts, and the cells' configurations
+       run beside the converter's.
+     - The clean CI run of commit a3b714a, 29.8 minutes of wall time with
+       5.7 minutes of faults check, recorded in the README, and the
+       notes on the transient steps.
 
 Full scale from the null measurement
 ------------------------------------

@@ -137,7 +137,14 @@ These runs stay outside CI, and their last results are recorded:
 | `make datasheet DATASHEET_NAME=...` | the results tables of `doc/datasheet.md` and this README from a whole `signoff run` | the tables themselves |
 | `make datasheet-plots DATASHEET_NAME=...` | the datasheet's curves, with matplotlib | `doc/figures/datasheet_*.png` |
 
-CI (`.ci/run`) installs its system and Python packages and runs `make test`. A whole CI run on a clean clone of commit 9fd1be2 with an empty HOME took 57 minutes 21 seconds of wall time on 8 cores (217 minutes of CPU time), nearly twice the 30 minutes that CI aims at. About 30 minutes of it is the faults check, which reruns the 32 `model_sndr` runs of the planted circuit fault one at a time. Each of them now takes about a minute, about 45 s of it the staged offset search on the extracted comparator with the current-source tail; with the first comparator the 32 runs took about 15 minutes (CI run of commit 293b9c5). Both drawn cells and the converter ended SIGNOFF PASS, the converter with one stretch row missed (`comparator_noise`, in `signoff/pending`). The run before it, of commit 4de2e06, gave no sampled capacitance at tt, which the note on the operating-point fallback explains.
+CI (`.ci/run`) installs its system and Python packages and runs `make test`, which runs the two cells' configurations beside the converter's and prints their logs (`build/test/`) when the converter's run has ended. The table gives two whole CI runs on a clean clone with an empty HOME, on the same machine with 8 cores. The wall time counts from the start of `.ci/run`, the CPU time is that of `make test`, and the time of each slowest run is taken from the first and last file of its run folder.
+
+| Commit | Wall time | CPU time | Faults check | Slowest runs |
+|---|---|---|---|---|
+| 85ea201 | 90.1 min | 363 min | 43.1 min | `dc_levels_slow` at tt 22.5 min, `model_agreement` at ss_cold 10.9 min, `power` at tt 10.2 min |
+| a3b714a | 29.8 min | 209 min | 5.7 min | `dc_levels_slow` at tt 8.0 min, `dc_levels_fast` at ff_hot 7.5 min and at tt 6.9 min |
+
+In the run of commit 85ea201 every converter transient held its step at 20 ps, each `model_sndr` run took about 80 s, and the faults check reran the 32 runs of the planted circuit fault one at a time. From its 50th minute, in the faults check, that run shared the machine with single-bench runs of up to 10 ngspice processes, while its own processes ran at a higher priority (nice -5), which can have lengthened that part only a little. The run of commit a3b714a has the maximum transient steps of the notes on the transient steps, and a `model_sndr` run starts its block runs at once (about 10.5 s a run in the faults check). The block runs that a bench starts several at once run at nice 19, so that the long converter transients keep their cores. Without that, the run of commit 5f75a99 (27.8 minutes) held `dc_levels_slow` for 11.7 minutes and each `dc_levels_fast` run for about 9.2 minutes. At nice 5, in a run of commit 352b3b4 that was stopped after 9 minutes, the `dc_levels_fast` runs took 7.2 to 7.7 minutes and `dc_levels_slow` had not ended after 8.1 minutes. The faults check of the run of commit a3b714a is 19 % of its wall time. All three configurations ended SIGNOFF PASS in both runs, the converter with one stretch row missed (`comparator_noise`, in `signoff/pending`).
 
 ## Documents
 
