@@ -144,7 +144,7 @@ CI (`.ci/run`) installs its system and Python packages and runs `make test`, whi
 | 85ea201 | 90.1 min | 363 min | 43.1 min | `dc_levels_slow` at tt 22.5 min, `model_agreement` at ss_cold 10.9 min, `power` at tt 10.2 min |
 | a3b714a | 29.8 min | 209 min | 5.7 min | `dc_levels_slow` at tt 8.0 min, `dc_levels_fast` at ff_hot 7.5 min and at tt 6.9 min |
 
-In the run of commit 85ea201 every converter transient held its step at 20 ps, each `model_sndr` run took about 80 s, and the faults check reran the 32 runs of the planted circuit fault one at a time. From its 50th minute, in the faults check, that run shared the machine with single-bench runs of up to 10 ngspice processes, while its own processes ran at a higher priority (nice -5), which can have lengthened that part only a little. The run of commit a3b714a has the maximum transient steps of the notes on the transient steps, and a `model_sndr` run starts its block runs at once (about 10.5 s a run in the faults check). The block runs that a bench starts several at once run at nice 19, so that the long converter transients keep their cores. Without that, the run of commit 5f75a99 (27.8 minutes) held `dc_levels_slow` for 11.7 minutes and each `dc_levels_fast` run for about 9.2 minutes. At nice 5, in a run of commit 352b3b4 that was stopped after 9 minutes, the `dc_levels_fast` runs took 7.2 to 7.7 minutes and `dc_levels_slow` had not ended after 8.1 minutes. The faults check of the run of commit a3b714a is 19 % of its wall time. All three configurations ended SIGNOFF PASS in both runs, the converter with one stretch row missed (`comparator_noise`, in `signoff/pending`).
+In the run of commit 85ea201 every converter transient held its step at 20 ps, each `model_sndr` run took about 80 s, and the faults check reran the 32 runs of the planted circuit fault one at a time. From its 50th minute, in the faults check, that run shared the machine with single-bench runs of up to 10 ngspice processes, while its own processes ran at a higher priority (nice -5), which can have lengthened that part only a little. The run of commit a3b714a has the maximum transient steps of the notes on the transient steps, and a `model_sndr` run starts its block runs at once (about 10.5 s a run in the faults check). The block runs that a bench starts several at once run at nice 19, so that the long converter transients keep their cores. Without that, the run of commit 5f75a99 (27.8 minutes) held `dc_levels_slow` for 11.7 minutes and each `dc_levels_fast` run for about 9.2 minutes. At nice 5, in a run of commit 352b3b4 that was stopped after 9 minutes, the `dc_levels_fast` runs took 7.2 to 7.7 minutes and `dc_levels_slow` had not ended after 8.1 minutes. The faults check of the run of commit a3b714a is 19 % of its wall time. It took as long as in the run of commit 5f75a99 (341 s against 339 s), and its share fell below a fifth only because the main phase, with the block runs at nice 19, took about 2 minutes longer. All three configurations ended SIGNOFF PASS in both runs, the converter with one stretch row missed (`comparator_noise`, in `signoff/pending`).
 
 ## Documents
 

@@ -36,4 +36,4 @@ One stage of the 0.45 V search at tt, sample 1, run alone in ngspice with 3 to 4
 
 ## Choice
 
-The search runs at a 250 ps maximum step, the largest tried, which met the criterion at every run above. A 100 ps step was taken first. With it, the faults check of the CI run of commit 5f75a99 took 339 s of a 1666 s run, just over a fifth, because its 32 `model_sndr` reruns, one at a time, are each set by the longest offset search. At 250 ps each stage is about 0.15 s shorter. A step above 250 ps was not tried.
+The search runs at a 250 ps maximum step, the largest tried, which met the criterion at every run above. A 100 ps step was taken first. With it, the faults check of the CI run of commit 5f75a99 took 339 s of a 1666 s run, just over a fifth, because its 32 `model_sndr` reruns, one at a time, are each set by the longest offset search. At 250 ps each stage is about 0.15 s shorter alone, but in the CI run of commit a3b714a the 32 reruns still took about 10.5 s each. There a stage after the first takes about 1.4 s, most of it the loading of the netlist and the operating point, so the maximum step no longer sets the run time. The faults check took 341 s of that 1789 s run, under a fifth only because the main phase of that run was longer. A step above 250 ps was not tried.
