@@ -117,9 +117,8 @@ def noise_run(header, netlist, folder, label):
 
     # Run every common mode at once
     with ThreadPoolExecutor(max_workers=len(sources)) as pool:
-        runs = {mv: pool.submit(run_deck, "noise", path, header, netlist, path.parent)
-                for mv, path in sources.items()}
-    results = [run.result() for run in runs.values()]
+        runs = [pool.submit(run_deck, "noise", path, header, netlist, path.parent) for path in sources.values()]
+    results = [run.result() for run in runs]
     if any("input_noise_mv" not in result for result in results):
         raise ValueError("noise run printed no input_noise_mv")
     noise = max(result["input_noise_mv"] for result in results) * 1e-3
